@@ -2,17 +2,19 @@
 # Makefile  -  build, simulate and sign off the epicol column
 # ============================================================================
 
-CORNER  ?= tt
-SEED    ?= 1
-PYTHON  ?= python3
-XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER   ?= tt
+PYTHON   ?= python3
+XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS   = $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-LEAVES   = $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS = $(LEAVES:%=build/xschem/%.spice)
+LEAVES    = $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS  = $(LEAVES:%=build/xschem/%.spice)
+SIM_DIR   = build/signoff/epicol.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all netlist sim test clean
+.PHONY: all netlist rtl sim test unit signoff clean
 
-all: netlist
+all: netlist rtl
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -27,6 +29,40 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ----------------------------------------------------------------------------
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Ramp at one corner, with its plot
+# ----------------------------------------------------------------------------
+
+sim: all
+	signoff sim signoff/epicol.toml ramp --corner $(CORNER)
+	$(PYTHON) scripts/plot_ramp.py $(SIM_DIR)/ramp.dat build/sim/ramp_$(CORNER).png
+
+# ----------------------------------------------------------------------------
+# Everything CI runs
+# ----------------------------------------------------------------------------
+
+test: all unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

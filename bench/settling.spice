@@ -1,0 +1,49 @@
+settling - 1 V step at the buffer output into 1 pF, gain 8
+* ============================================================================
+* settling.spice  -  error at out 1 us after phi2 rises, 1 V step
+* ============================================================================
+
+.include spice/column.spice
+.include bench/pixel.spice
+.include bench/fixture.spice
+.include bench/drive.spice
+
+* ---------------------------------------------------------------------------
+* One settling row, then a row whose phi2 is held 4 us for the final value
+* ---------------------------------------------------------------------------
+vphi1  phi1_drv  0 pulse(0 {vdd_logic} 0.2u 2n 2n 1u 4u)
+vphi2  phi2_drv  0 pwl(0 0 2.0u 0 2.002u {vdd_logic} 4.15u {vdd_logic} 4.152u 0
++                      6.0u 0 6.002u {vdd_logic} 10.0u {vdd_logic} 10.002u 0)
+vgain1 gain1_drv 0 {vdd_logic}
+vgain0 gain0_drv 0 0
+vsel   sel_drv   0 {vdd}
+vrst   rst_drv   0 pulse(0 {vdd} 0.2u 5n 5n 0.5u 4u)
+vtx    tx_drv    0 pulse(0 {vdd} 1.3u 5n 5n 0.5u 4u)
+
+.param q_step = {col_fc_per_v * 0.125}
+ipd pd 0 pulse(0 {q_step * 1e-15 / 0.3u} 5.35u 5n 5n 0.3u 20u)
+
+xcol vdda 0 vddl col vref isink ibias phi1 phi2 gain1 gain0 out ota_out sum sum
++    column_core
+
+.save v(phi2) v(out)
+.tran 5n 10.1u
+.meas tran t_phi2  when v(phi2)='vdd_logic/2' rise=1 td=5u
+.meas tran v_start find v(out) at=5.95u
+.meas tran v_final find v(out) at=9.95u
+
+.control
+set num_threads=1
+run
+let t_check = t_phi2 + 1u
+meas tran v_check find v(out) at=$&t_check
+let step = v_final - v_start
+if abs(step) < 0.5
+  echo "settling: output step of $&step V, not near 1 V"
+  quit 1
+end
+let error_pct = 100 * abs(v_check - v_final) / abs(step)
+echo "step_v = $&step"
+echo "error_pct = $&error_pct"
+.endc
+.end

@@ -1,0 +1,166 @@
+# ============================================================================
+# test_cds.py  -  known-answer tests of the CDS figures
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import cds  # noqa: E402
+
+ROW = 4e-6
+
+
+def write_record(path, inputs, gain=8.0, bow=0.0, phi1_high=1.8, falling=False,
+                 offset=0.45, col_reset=2.1):
+    """A record of len(inputs) rows whose output is gain * input (+ bow)."""
+    times = np.arange(0.0, ROW * len(inputs) + 1e-6, 10e-9)
+    phi1 = np.zeros_like(times)
+    col = np.full_like(times, col_reset)
+    out = np.full_like(times, offset)
+    for index, step in enumerate(inputs):
+        start = 0.2e-6 + index * ROW
+        inside = (times >= start) & (times < start + 1.0e-6)
+        phi1[inside] = phi1_high
+        signal = (times >= start + 1.1e-6) & (times < start + ROW)
+        col[signal] = col_reset - step
+        phase2 = (times >= start + 1.8e-6) & (times < start + ROW)
+        normal = step / 0.125 - 0.5
+        out[phase2] = offset + gain * step + bow * (1 - 4 * normal ** 2)
+    if falling:
+        phi1 = phi1_high - phi1
+    with open(path, "w") as handle:
+        handle.write("time v(phi1) v(col) v(ota_out)\n")
+        for row in zip(times, phi1, col, out):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+RAMP = [0.125 * k / 8 for k in range(9)]
+
+
+def figures(kind, path, capsys):
+    status = cds.main([kind, str(path)])
+    text = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in text.strip().splitlines())
+    return status, {key: float(value) for key, value in values.items()}
+
+
+# ----------------------------------------------------------------------------
+# Ramp
+# ----------------------------------------------------------------------------
+
+def test_ideal_ramp_reads_nine_steps(tmp_path, capsys):
+    status, values = figures("ramp", write_record(tmp_path / "r.dat", RAMP), capsys)
+    assert status == 0
+    assert values["steps_read"] == 9
+    assert values["inl_pct"] < 1e-3
+    assert values["col_reset_v"] == pytest.approx(2.1)
+    assert values["col_lowest_v"] == pytest.approx(2.1 - 0.125)
+
+
+def test_half_gain_misses_steps(tmp_path, capsys):
+    _, values = figures("ramp", write_record(tmp_path / "r.dat", RAMP, gain=4.0), capsys)
+    assert values["steps_read"] < 9
+
+
+def test_inverted_output_reads_no_steps_but_the_first(tmp_path, capsys):
+    _, values = figures("ramp", write_record(tmp_path / "r.dat", RAMP, gain=-8.0), capsys)
+    assert values["steps_read"] == 1
+
+
+def test_known_bow_gives_its_inl(tmp_path, capsys):
+    # a parabola of 8 mV over nine even steps: its best line sits 7/12 of
+    # the peak away from the ends, so 4.67 mV or 0.467% of 1.0 V
+    _, values = figures("ramp", write_record(tmp_path / "r.dat", RAMP, bow=0.008), capsys)
+    assert values["inl_pct"] == pytest.approx(0.8 * 7 / 12, rel=0.01)
+    _, doubled = figures("ramp", write_record(tmp_path / "r.dat", RAMP, bow=0.016), capsys)
+    assert doubled["inl_pct"] == pytest.approx(2 * values["inl_pct"], rel=0.05)
+
+
+def test_falling_phi1_edges_shift_the_samples(tmp_path, capsys):
+    # rows taken from the wrong edge of phi1 sample the wrong instants
+    _, values = figures("ramp", write_record(tmp_path / "r.dat", RAMP, falling=True), capsys)
+    assert values.get("steps_read", 0) < 9 or values["col_reset_v"] != pytest.approx(2.1)
+
+
+# ----------------------------------------------------------------------------
+# Gain
+# ----------------------------------------------------------------------------
+
+def test_gain_error_known_answer(tmp_path, capsys):
+    path = write_record(tmp_path / "g.dat", [0.0, 0.125], gain=8.0 * 0.99)
+    _, values = figures("gain", path, capsys)
+    assert values["error_pct"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_gain_error_is_a_magnitude_both_ways(tmp_path, capsys):
+    low = figures("gain", write_record(tmp_path / "a.dat", [0.0, 0.125], gain=7.84), capsys)[1]
+    high = figures("gain", write_record(tmp_path / "b.dat", [0.0, 0.125], gain=8.16), capsys)[1]
+    assert low["error_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert high["error_pct"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_pedestal_is_not_gain(tmp_path, capsys):
+    path = write_record(tmp_path / "g.dat", [0.0, 0.125], gain=8.0, offset=0.50)
+    assert figures("gain", path, capsys)[1]["error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_equal_inputs_fail(tmp_path, capsys):
+    assert cds.main(["gain", str(write_record(tmp_path / "g.dat", [0.05, 0.05]))]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Modes
+# ----------------------------------------------------------------------------
+
+def test_modes_count_each_gain(tmp_path, capsys):
+    steps = [k / 8 for k in range(9)] + [0.25 * k / 8 for k in range(9)] + RAMP
+    times = np.arange(0.0, ROW * 27 + 1e-6, 10e-9)
+    phi1 = np.zeros_like(times)
+    col = np.full_like(times, 2.1)
+    out = np.full_like(times, 0.45)
+    for index, step in enumerate(steps):
+        gain = (1, 4, 8)[index // 9]
+        start = 0.2e-6 + index * ROW
+        phi1[(times >= start) & (times < start + 1e-6)] = 1.8
+        col[(times >= start + 1.1e-6) & (times < start + ROW)] = 2.1 - step
+        out[(times >= start + 1.8e-6) & (times < start + ROW)] = 0.45 + gain * step
+    path = tmp_path / "m.dat"
+    with open(path, "w") as handle:
+        handle.write("time v(phi1) v(col) v(ota_out)\n")
+        for row in zip(times, phi1, col, out):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    _, values = figures("modes", path, capsys)
+    assert values["steps_read"] == 27
+    assert values["steps_read_gain1"] == values["steps_read_gain4"] == 9
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_missing_record_fails(tmp_path):
+    assert cds.main(["ramp", str(tmp_path / "none.dat")]) == 1
+
+
+def test_garbled_record_fails(tmp_path):
+    path = write_record(tmp_path / "r.dat", RAMP)
+    text = path.read_text().splitlines()
+    text[50] = text[50].replace("e", "x", 1)
+    path.write_text("\n".join(text) + "\n")
+    assert cds.main(["ramp", str(path)]) == 1
+
+
+def test_short_record_fails(tmp_path):
+    path = write_record(tmp_path / "r.dat", RAMP[:3])
+    assert cds.main(["ramp", str(path)]) == 1
+
+
+def test_missing_vector_fails(tmp_path):
+    path = write_record(tmp_path / "r.dat", RAMP)
+    text = path.read_text().replace("v(ota_out)", "v(other)", 1)
+    path.write_text(text)
+    assert cds.main(["ramp", str(path)]) == 1
