@@ -19,13 +19,12 @@ xcol vdda 0 vddl col vref isink ibias phi1 phi2 gain1 gain0 out ota_out sum sum
 * supply counts. Bias inputs are fed from vdda and count there.
 .save i(vdda) i(vddl) i(vpix)
 .tran 5n 8.2u
-.meas tran q_vdda integ i(vdda) from=4.2u to=8.2u
-.meas tran q_vddl integ i(vddl) from=4.2u to=8.2u
-.meas tran q_vpix integ i(vpix) from=4.2u to=8.2u
-
 .control
 set num_threads=1
 run
+meas tran q_vdda integ i(vdda) from=4.2u to=8.2u
+meas tran q_vddl integ i(vddl) from=4.2u to=8.2u
+meas tran q_vpix integ i(vpix) from=4.2u to=8.2u
 let supply_ua = -1e6 * (q_vdda + q_vddl + q_vpix) / 4u
 let vddl_ua = -1e6 * q_vddl / 4u
 echo "supply_ua = $&supply_ua"

@@ -20,14 +20,15 @@ ipd pd 0 pulse(0 {q_step * 1e-15 / 0.3u} 9.35u 5n 5n 0.3u 20u)
 xcol vdda 0 vddl col vref isink ibias phi1 phi2 gain1 gain0 out ota_out sum sum
 +    column_core
 
-.save v(phi1) v(col) v(ota_out) v(xcol.phi1e) v(xcol.sin)
+.save v(phi1) v(col) v(ota_out) v(xcol.phi1e) v(xcol.sin) v(vdda)
 .tran 5n 12.2u
-.meas tran lead trig v(xcol.phi1e) val='vdd/2' fall=1 td=4.2u
-+               targ v(xcol.sin)   val='vdd/2' fall=1 td=4.2u
 
 .control
 set num_threads=1
 run
+meas tran supply find v(vdda) at=1u
+let half = supply / 2
+meas tran lead trig v(xcol.phi1e) val=$&half fall=1 td=4.2u targ v(xcol.sin) val=$&half fall=1 td=4.2u
 if lead < 0
   echo "gain: sin opened before phi1e"
   quit 1

@@ -78,7 +78,7 @@ write noise_phi2.raw
 
 * Mid-band gain from col to out, and the capacitors
 ac lin 1 100k 100k
-let gain_midband = abs(v(out))
+let gain_midband = abs(v(out) / v(col_in))
 let c1_f = abs(i(vp1_sum)) / (2 * pi * 100k)
 let c2_f = abs(i(vp2_sum)) / (2 * pi * 100k)
 echo "c1_f $&c1_f" >> noise_info.txt

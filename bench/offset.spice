@@ -17,12 +17,12 @@ xcol vdda 0 vddl col vref isink ibias phi1 phi2 gain1 gain0 out ota_out sum sum
 
 .save v(ota_out) v(vref)
 .tran 5n 8.2u
-.meas tran v_out find v(ota_out) at=8.1u
-.meas tran v_ref find v(vref)    at=8.1u
 
 .control
 set num_threads=1
 run
+meas tran v_out find v(ota_out) at=8.1u
+meas tran v_ref find v(vref)    at=8.1u
 let input_mv = 1000 * (v_out - v_ref) / 8
 echo "input_mv = $&input_mv"
 .endc

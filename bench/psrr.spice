@@ -34,15 +34,16 @@ end
 alter @vdda[acmag] = 1
 ac lin 1 100k 100k
 let supply_gain = abs(v(out))
+set supply_gain = $&supply_gain
 alter @vdda[acmag] = 0
 alter @vcol[acmag] = 1
 ac lin 1 100k 100k
-let signal_gain = abs(v(out))
-if supply_gain <= 0
+let signal_gain = abs(v(out) / v(col_in))
+if $supply_gain <= 0
   echo "psrr: no supply transfer"
   quit 1
 end
-let rejection_db = 20 * log10(signal_gain / supply_gain)
+let rejection_db = 20 * log10(signal_gain / $supply_gain)
 echo "signal_gain = $&signal_gain"
 echo "rejection_db = $&rejection_db"
 .endc

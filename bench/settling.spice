@@ -26,15 +26,17 @@ ipd pd 0 pulse(0 {q_step * 1e-15 / 0.3u} 5.35u 5n 5n 0.3u 20u)
 xcol vdda 0 vddl col vref isink ibias phi1 phi2 gain1 gain0 out ota_out sum sum
 +    column_core
 
-.save v(phi2) v(out)
+.save v(phi2) v(out) v(vddl)
 .tran 5n 10.1u
-.meas tran t_phi2  when v(phi2)='vdd_logic/2' rise=1 td=5u
-.meas tran v_start find v(out) at=5.95u
-.meas tran v_final find v(out) at=9.95u
 
 .control
 set num_threads=1
 run
+meas tran logic find v(vddl) at=1u
+let half = logic / 2
+meas tran t_phi2  when v(phi2)=$&half rise=1 td=5u
+meas tran v_start find v(out) at=5.95u
+meas tran v_final find v(out) at=9.95u
 let t_check = t_phi2 + 1u
 meas tran v_check find v(out) at=$&t_check
 let step = v_final - v_start

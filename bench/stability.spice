@@ -40,7 +40,10 @@ compose code1  values 0 0 1 0 0 1
 compose code0  values 0 0 0 0 1 0
 set names = ( phi1 hold1 hold8 phi2g1 phi2g4 phi2g8 )
 let k = 0
+
+* Every plot but const goes at each pass, so the two runs are ac1 and ac2.
 foreach name $names
+  destroy all
   let p1 = phase1[k]
   let p2 = phase2[k]
   let g1 = code1[k]
@@ -60,17 +63,17 @@ foreach name $names
   end
   ac dec 40 1k 2g
   let tv = -v(sum) / v(ota_inn)
-  set plot_v = $curplot
   alterparam inject_v = 0
   alterparam inject_i = 1
   reset
   ac dec 40 1k 2g
   let ix = -i(vinj)
   let ti = (1 - ix) / ix
-  let tl = ($plot_v.tv * ti - 1) / ($plot_v.tv + ti + 2)
+  let tl = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
   let re_$name = real(tl)
   let im_$name = imag(tl)
-  wrdata loop_$name.dat re_$name im_$name
+  wrdata loop_$name re_$name im_$name
+  setplot const
   let k = k + 1
 end
 .endc

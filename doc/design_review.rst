@@ -1,0 +1,116 @@
+=====================
+epicol design review
+=====================
+
+The plan of the column was reviewed before design work by reading and hand
+calculation against the specification. The faults below were found with a
+failing case each. The plan carries every fix, and each fix is covered by a
+bench, a run or a test of this project. Where the covering test is not built
+yet, the item stands in signoff/pending and the table says so.
+
+1 Plan review
+=============
+
+The table lists each fault with its severity, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pixel of g5v0d10v5 devices resets the column near 1.0 V at tt and
+       0.6 V at ss_cold, and its follower is off with gates at vddl, so a
+       1.0 V gain-1 step falls under the sink floor.
+     - breaks function
+     - RST, follower and SEL of nfet_05v0_nvt, TX of g5v0d10v5, row lines at
+       vdda from a bench row driver
+     - modes and ramp print col_reset_v and col_lowest_v at every corner
+   * - R2
+     - In phi2 and the hold sum has no DC path, so the operating point
+       before .noise, .ac or a loop-gain run puts the OTA at a rail.
+     - false figures
+     - A bench-only inductor from ota_out to sum, and the bench fails unless
+       .op puts sum within 10 mV of vref
+     - noise, stability and psrr, each with that check
+   * - R3
+     - The model adds kT/C noise that the transient lacks, and a schematic
+       gain misses the extracted coupling and the buffer gain.
+     - breaks model
+     - Agreement run with noise and mismatch off, parameters from a
+       two-point run of the same netlist at the compared node
+     - model bench and model noise test, not built yet (signoff/pending)
+   * - R4
+     - The 1:6 sink mirror passes its reference noise with a gain of 6, and
+       with the OTA terms recomputed the total reaches 218 uV at ff_hot.
+     - breaks noise
+     - Mirror gate low-pass below 100 kHz, Cload for C_L,eff near 0.3 pF, a
+       1/f line, Cu to 190 fF as the lever for the stretch row
+     - noise bench, which prints every term with the sink term
+   * - R5
+     - The offset reaches the output once, so it is v_os/8 at the input, and
+       first-cut areas give about 0.88 mV against 1.0 mV.
+     - costs margin
+     - Equation corrected, OTA areas for sigma(v_os) of 4 mV, C2 to vref in
+       phi1 as the fallback
+     - offset bench, 30 samples at tt; the other corners come with make
+       corners (signoff/pending)
+   * - R6
+     - In the hold C1 floats and beta reaches 0.91 at gain 1 on a light
+       load, which leaves about 21 degrees of phase margin.
+     - costs margin
+     - Hold at gains 1 and 8 added to the stability configurations, Cload
+       sized for the gain-1 hold
+     - stability bench, worst of phi1, hold at gains 1 and 8, and phi2 at
+       gains 1, 4 and 8
+   * - R7
+     - A one-row gain bench counts the pedestal q_inj/C2 as gain and reports
+       +1.1% for a true -0.3%.
+     - false figure
+     - Gain from the slope of two CDS rows at the same gain (0 and 125 mV)
+     - gain bench with scripts/cds.py
+   * - R8
+     - A level shifter sized at the lock's corners does not flip at ss,
+       -20 C, vdda 3.6 V and vddl 1.62 V.
+     - breaks function
+     - Flip margin of 1.5 at that pair, kept as a row if it fails
+     - clock driver bench at the crossing, run outside CI later
+       (signoff/pending)
+   * - R9
+     - An asynchronous gain change from 01 to 10 with skewed bits latches 00,
+       a gain-1 row with gain_invalid low.
+     - breaks function
+     - Two-flop synchroniser, a code latched only when stable for two cycles
+     - sequencer bench with skewed gain bits, not built yet
+       (signoff/pending)
+
+2 Second review
+===============
+
+A second reading of the plan found one more case, entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No configuration checks the drawn core. An LVS mismatch in the
+       capacitor array, or extra capacitance at sum that slows settling
+       past 0.1% in 1 us, passes, because noise and settling load the
+       schematic leaves.
+     - rows pass falsely after layout
+     - One configuration of kind analog each for ota, sc_switches and
+       sc_caps, with DRC, LVS and extraction. Once drawn, the noise,
+       settling and model benches load the extracted leaves through the
+       layout keys of signoff/epicol.toml.
+     - the three configurations, listed in signoff/pending until the
+       blocks are drawn
