@@ -22,11 +22,11 @@ OTA = "xcol.xota."
 SINK = "xcol.xsink."
 BUFFER = "xcol.xbuf."
 
-# Left out of the sum, with the reason printed in the datasheet: the pixel
-# and its line, the bench vref resistor, the switches (kT/C terms stand in,
-# and the kit gives fully-on switches negative noise) and the static clock
-# driver.
-EXCLUDED = ("xcol.xsw.", "xcol.xclk.", "xpix.", "xline.", ".rref", "_r.rref")
+# Inside the column, the switches and the static clock driver are left out:
+# kT/C terms stand in for the switches, and the kit gives fully-on switches
+# negative noise. Devices outside xcol belong to the pixel and the bench.
+COLUMN = "xcol."
+EXCLUDED = ("xcol.xsw.", "xcol.xclk.")
 
 
 class NoiseError(Exception):
@@ -145,7 +145,8 @@ def terms(phase1, phase2, info):
     """Input-referred rms terms in V, in the order of the budget."""
     for spectra in (phase1, phase2):
         for name in device_totals(spectra):
-            if not any(tag in name for tag in EXCLUDED + (OTA, SINK, BUFFER)):
+            inside = COLUMN in name
+            if inside and not any(tag in name for tag in EXCLUDED + (OTA, SINK, BUFFER)):
                 raise NoiseError(f"{name} is in no group")
     kelvin = info["temp_c"] + 273.15
     c1, c2, gain = info["c1_f"], info["c2_f"], info["gain_midband"]

@@ -126,6 +126,15 @@ def test_excluded_switch_may_be_nan(tmp_path):
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
+def test_bench_devices_are_left_out(tmp_path):
+    phase2 = plain(xcol_xota_xm1=(8e-8, 0.0))
+    phase2.update(device("xpix.xsf", 1e-3))
+    phase2["onoise_rgain0"] = np.full_like(FREQUENCY, 1e-3)
+    phase2["onoise_rgain0_thermal"] = np.full_like(FREQUENCY, 1e-3)
+    found = result(tmp_path, plain(), phase2)
+    assert found["ota_phi2"] == pytest.approx(1e-8 * math.sqrt(1e8), rel=1e-6)
+
+
 def test_nan_in_a_counted_group_fails(tmp_path):
     with pytest.raises(noise_sum.NoiseError):
         result(tmp_path, plain(), plain(xcol_xota_xm1=(float("nan"), 0.0)))
