@@ -11,14 +11,17 @@ settling - 1 V step at the buffer output into 1 pF, gain 8
 * ---------------------------------------------------------------------------
 * One settling row, then a row whose phi2 is held 4 us for the final value
 * ---------------------------------------------------------------------------
-vphi1  phi1_drv  0 pulse(0 {vdd_logic} 0.2u 2n 2n 1u 4u)
+vphi1  phi1_drv  0 pwl(0 0 0.2u 0 0.202u {vdd_logic} 1.2u {vdd_logic} 1.202u 0
++                      4.2u 0 4.202u {vdd_logic} 5.2u {vdd_logic} 5.202u 0)
 vphi2  phi2_drv  0 pwl(0 0 2.0u 0 2.002u {vdd_logic} 4.15u {vdd_logic} 4.152u 0
 +                      6.0u 0 6.002u {vdd_logic} 10.0u {vdd_logic} 10.002u 0)
 vgain1 gain1_drv 0 {vdd_logic}
 vgain0 gain0_drv 0 0
 vsel   sel_drv   0 {vdd}
-vrst   rst_drv   0 pulse(0 {vdd} 0.2u 5n 5n 0.5u 4u)
-vtx    tx_drv    0 pulse(0 {vdd} 1.3u 5n 5n 0.5u 4u)
+vrst   rst_drv   0 pwl(0 0 0.2u 0 0.205u {vdd} 0.7u {vdd} 0.705u 0
++                      4.2u 0 4.205u {vdd} 4.7u {vdd} 4.705u 0)
+vtx    tx_drv    0 pwl(0 0 1.3u 0 1.305u {vdd} 1.8u {vdd} 1.805u 0
++                      5.3u 0 5.305u {vdd} 5.8u {vdd} 5.805u 0)
 
 .param q_step = {col_fc_per_v * 0.125}
 ipd pd 0 pulse(0 {q_step * 1e-15 / 0.3u} 5.35u 5n 5n 0.3u 20u)

@@ -172,14 +172,18 @@ def main(argv=None):
             report("steps_read", steps_read(inputs, outputs, 8))
             report("inl_pct", inl_pct(inputs, outputs))
         elif args.kind == "modes":
-            rows = cds_rows(record, 27)
+            # Each gain has a flush row ahead of its nine ramp rows, which
+            # clears the pixel lag of the previous block and is not counted.
+            rows = cds_rows(record, 3 * (1 + 9))
+            ramps = [rows[10 * block + 1:10 * block + 10] for block in range(3)]
             total = 0
-            for block, gain in enumerate((1, 4, 8)):
-                inputs, outputs = inputs_outputs(rows[9 * block:9 * block + 9])
+            for ramp, gain in zip(ramps, (1, 4, 8)):
+                inputs, outputs = inputs_outputs(ramp)
                 count = steps_read(inputs, outputs, gain)
                 report(f"steps_read_gain{gain}", count)
                 total += count
             report("steps_read", total)
+            rows = [row for ramp in ramps for row in ramp]
         else:
             rows = cds_rows(record, 2)
             report("error_pct", gain_error_pct(rows[0], rows[1], 8))

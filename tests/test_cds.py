@@ -116,26 +116,41 @@ def test_equal_inputs_fail(tmp_path, capsys):
 # Modes
 # ----------------------------------------------------------------------------
 
-def test_modes_count_each_gain(tmp_path, capsys):
-    steps = [k / 8 for k in range(9)] + [0.25 * k / 8 for k in range(9)] + RAMP
-    times = np.arange(0.0, ROW * 27 + 1e-6, 10e-9)
+def modes_record(path, gains=(1, 4, 8)):
+    """Three blocks of a flush row (a bright leftover) and a nine-step ramp."""
+    steps, row_gains = [], []
+    for gain in gains:
+        ramp = [k / (8 * gain) for k in range(9)]
+        steps += [0.3] + ramp
+        row_gains += [gain] * 10
+    times = np.arange(0.0, ROW * len(steps) + 1e-6, 10e-9)
     phi1 = np.zeros_like(times)
     col = np.full_like(times, 2.1)
     out = np.full_like(times, 0.45)
-    for index, step in enumerate(steps):
-        gain = (1, 4, 8)[index // 9]
+    for index, (step, gain) in enumerate(zip(steps, row_gains)):
         start = 0.2e-6 + index * ROW
         phi1[(times >= start) & (times < start + 1e-6)] = 1.8
         col[(times >= start + 1.1e-6) & (times < start + ROW)] = 2.1 - step
-        out[(times >= start + 1.8e-6) & (times < start + ROW)] = 0.45 + gain * step
-    path = tmp_path / "m.dat"
+        out[(times >= start + 1.8e-6) & (times < start + ROW)] = min(0.45 + gain * step, 3.0)
     with open(path, "w") as handle:
         handle.write("time v(phi1) v(col) v(ota_out)\n")
         for row in zip(times, phi1, col, out):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    _, values = figures("modes", path, capsys)
+    return path
+
+
+def test_modes_count_each_gain_and_skip_flush_rows(tmp_path, capsys):
+    _, values = figures("modes", modes_record(tmp_path / "m.dat"), capsys)
     assert values["steps_read"] == 27
     assert values["steps_read_gain1"] == values["steps_read_gain4"] == 9
+    assert values["col_lowest_v"] == pytest.approx(2.1 - 1.0, abs=1e-6)
+
+
+def test_modes_block_at_the_wrong_gain_is_not_read(tmp_path, capsys):
+    _, values = figures("modes", modes_record(tmp_path / "m.dat", gains=(1, 8, 8)), capsys)
+    assert values["steps_read_gain4"] < 9
+    assert values["steps_read_gain8"] == 9
+    assert values["steps_read"] < 27
 
 
 # ----------------------------------------------------------------------------
