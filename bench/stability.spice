@@ -61,12 +61,12 @@ foreach name $names
     echo "stability: .op leaves sum $&sum_error V from vref in $name"
     quit 1
   end
-  ac dec 40 1k 2g
+  ac dec 40 1 2g
   let tv = -v(sum) / v(ota_inn)
   alterparam inject_v = 0
   alterparam inject_i = 1
   reset
-  ac dec 40 1k 2g
+  ac dec 40 1 2g
   let ix = -i(vinj)
   let ti = (1 - ix) / ix
   let tl = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)

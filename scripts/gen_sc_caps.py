@@ -4,17 +4,17 @@
 # ============================================================================
 """Type out xschem/sc_caps.sch from the common-centroid floor plan below.
 
-The same plan drives the layout script, so schematic and layout name every
-unit capacitor alike (C<group>_r<row>c<col>).
+Each unit is named after its group and its place in the plan
+(C<group>_r<row>c<col>).
 """
 import sys
 
 # Unit capacitor: 7.75 um square, 124.8 fF at tt (ngspice .ac on one unit)
 UNIT_UM = 7.75
 
-# Load capacitor on ota_out, sized for phase margin in the gain-1 hold
-CLOAD_W_UM = 9.85
-CLOAD_L_UM = 9.85
+# Load capacitor on ota_out, 0.35 pF for 60 degrees in the gain-1 hold
+CLOAD_W_UM = 13.1
+CLOAD_L_UM = 13.1
 
 # Floor plan, dummy ring included: D dummy, A C1, a/b/c/d C2 sections
 PLAN = [
