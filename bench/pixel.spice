@@ -3,23 +3,17 @@
 * ============================================================================
 
 * Photodiode charge for a 1 V column step, from pixel_row at tt
-.param col_fc_per_v = 8.2
+.param col_fc_per_v = 7.85
 
 * ----------------------------------------------------------------------------
 * 4T pixel
 * ----------------------------------------------------------------------------
-* pd carries only the TX source junction, so all the charge that a bench pulls
-* out of pd during the transfer reaches fd, as with a pinned diode that
-* empties completely. A linear pd capacitor keeps relaxing through the TX
-* barrier and shows as lag in the following rows.
 
 .subckt pixel px sel rst tx pd vpix vss
 
-* reset, transfer, follower and select
+* reset, follower and select
 xrst  vpix rst fd   vss sky130_fd_pr__nfet_05v0_nvt  W=1    L=0.9 nf=1
 +     ad=0.29   as=0.29   pd=2.58 ps=2.58
-xtx   fd   tx  pd   vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1   nf=1
-+     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsf   vpix fd  sfs  vss sky130_fd_pr__nfet_05v0_nvt  W=1    L=0.9 nf=1
 +     ad=0.29   as=0.29   pd=2.58 ps=2.58
 xsel  sfs  sel px   vss sky130_fd_pr__nfet_05v0_nvt  W=4    L=0.9 nf=1
@@ -28,21 +22,34 @@ xsel  sfs  sel px   vss sky130_fd_pr__nfet_05v0_nvt  W=4    L=0.9 nf=1
 * floating diffusion
 xcfd  fd   vss          sky130_fd_pr__cap_mim_m3_1   W=1.5  L=1.5 MF=1
 
-* DC ties. Both nodes float in the operating point, so each is held there by
-* an inductor that moves no charge in a transient. fd starts just under its
-* soft-reset level and pd at the level it keeps between rows, under the TX
-* barrier by the tx gate coupling, so the first row reads like a later one.
-* The replicas run from a copy of vpix and draw nothing from it.
+* pinned photodiode
+* The well sits at its pinning level when empty and falls by its charge over
+* cpd. The inductor holds it there in the operating point and moves no charge
+* in a transient.
+vpin  pin  vss 1.2
+cpd   pd   vss 10f
+lpd   pd   pin 1e9
+
+* transfer gate
+* A kit MOSFET here would take its electrons from pd as from a contact, and
+* the charge left under its barrier would lag into the next rows. The
+* transfer is drawn from fd into the well instead, while the well holds
+* charge and tx is above 2 V (the channel above the pinning level), so fd
+* receives exactly the charge pulled from pd, within 10 ns. ctx is the
+* overlap of a W 0.42 L 1 gate at fd (0.124 fF from the kit at tt), and its
+* feedthrough returns when tx falls.
+ctx   tx   fd   0.124f
+btx   fd   pd   i = 1u * max(v(pin) - v(pd), 0) / (1 + exp((2 - v(tx, vss)) / 0.1))
+
+* fd DC tie
+* fd floats in the operating point, so an inductor ties it to a replica of
+* RST at 30 nA, just under its soft-reset level. The replica runs from a copy
+* of vpix and draws nothing from it.
 erep  rep  vss vpix vss 1
 xrstr rep  rep fdr  vss sky130_fd_pr__nfet_05v0_nvt  W=1    L=0.9 nf=1
 +     ad=0.29   as=0.29   pd=2.58 ps=2.58
 ifdr  fdr  vss 30n
 lfd   fd   fdr 1e9
-xtxr  rep  rep pdr  vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1   nf=1
-+     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-ipdr  pdr  vss 20p
-bpdt  pdt  vss v = v(pdr, vss) - 0.46 * v(rep, vss)
-lpd   pd   pdt 1e9
 
 .ends pixel
 

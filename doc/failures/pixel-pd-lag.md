@@ -11,3 +11,5 @@ pd has no DC path, so the operating point left it at 0.09 V through gmin, and th
 ## 3 Fix
 
 pd now carries only the TX source junction, so all the charge that a bench pulls out of pd during the transfer reaches fd, as with a pinned diode that empties completely. pd and fd are held at DC through bench-only 1 GH inductors, which move no charge in a transient. fd is tied to a replica of RST at 30 nA, just under its soft-reset level, and pd to a replica of TX at 20 pA, lowered by 0.46 vdd for the tx gate coupling, which is the level that pd keeps between rows. TX was lengthened to L 1, which lowers its barrier by 0.24 V at tt and leaves fd more room before TX leaves saturation. With 4.1 fC in the first and third rows, the first row now reads within 2% of the third at all five corners, and the dark row after each charged row steps by 4 to 12 mV.
+
+The TX device and the pd replica were replaced afterwards by a pinned well with a behavioural transfer (pixel-transfer-dead-zone.md), because the barrier still left a dead zone at low charge.
