@@ -24,8 +24,8 @@ vgin0 gin0_src 0 pwl(0 0 {t_gain4} 0 {t_gain4 + 2n} {vdd_logic}
 * A dark flush row, then nine column steps of 1/8 of the output swing
 * ---------------------------------------------------------------------------
 
-* The flush row clears the pixel lag that the top of the previous block
-* leaves, and is not read.
+* The flush row, which is not read, keeps the top of one block from
+* standing next to the bottom of the next.
 .func block_row(t) = max(row_index(t) - 1, 0)
 .func ramp_block(t) = floor(block_row(t) / 10)
 .func ramp_level(t) = max(block_row(t) - 10 * ramp_block(t) - 1, 0)

@@ -14,7 +14,9 @@ rstart  start_src start 1k
 rgin1   gin1_src  gain_in1 1k
 rgin0   gin0_src  gain_in0 1k
 
-xseq    start rst_n gain_in1 gain_in0 phi1 phi2 gain1 gain0 sel rst tx
+vsel_hold sel_hold 0 pwl(0 {vdd} 0.3u {vdd} 0.305u 0)
+
+xseq    start rst_n gain_in1 gain_in0 sel_hold phi1 phi2 gain1 gain0 sel rst tx
 +       sample_rst sample_sig gain_invalid busy vddl vdda 0 sequencer_cosim
 
 * ---------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 * build/rtl/sequencer.vvp comes from make. The path is given from $ROOT
 * because each signoff run starts in its own build folder.
 
-.subckt sequencer_cosim start rst_n gain_in1 gain_in0
+.subckt sequencer_cosim start rst_n gain_in1 gain_in0 sel_hold
 + phi1 phi2 gain1 gain0 sel rst_px tx
 + sample_rst sample_sig gain_invalid busy vddl vdda vssa
 
@@ -53,7 +53,10 @@ rgain0 gain0_s gain0 1k
 arow [sel_d rst_px_d tx_d] [sel_s rst_px_s tx_s] row_out
 .model row_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=5n t_fall=5n
-rsel    sel_s    sel    1k
+* sel_hold keeps the pixel selected until the first row, as the previous
+* row of an array would, so the sink's filtered gate starts settled.
+bsel    sel_or   vssa   v = max(v(sel_s, vssa), v(sel_hold, vssa))
+rsel    sel_or   sel    1k
 rrst_px rst_px_s rst_px 1k
 rtx     tx_s     tx     1k
 
