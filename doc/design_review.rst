@@ -57,8 +57,8 @@ The table lists each fault with its severity, the fix and what covers it.
      - costs margin
      - Equation corrected, OTA areas for sigma(v_os) of 4 mV, C2 to vref in
        phi1 as the fallback
-     - offset bench, 30 samples at tt; the other corners come with make
-       corners (signoff/pending)
+     - offset bench, 30 fixed-seed samples at each of the five corners,
+       in CI (row offset)
    * - R6
      - In the hold C1 floats and beta reaches 0.91 at gain 1 on a light
        load, which leaves about 21 degrees of phase margin.
@@ -78,8 +78,9 @@ The table lists each fault with its severity, the fix and what covers it.
        -20 C, vdda 3.6 V and vddl 1.62 V.
      - breaks function
      - Flip margin of 1.5 at that pair, kept as a row if it fails
-     - clock driver bench at the crossing, run outside CI later
-       (signoff/pending)
+     - clock driver bench at that crossing, in CI (row
+       flip_margin_crossing); the crossing runs of the other blocks are
+       not run yet (signoff/pending)
    * - R9
      - An asynchronous gain change from 01 to 10 with skewed bits latches 00,
        a gain-1 row with gain_invalid low.
