@@ -172,8 +172,9 @@ def main(argv=None):
             report("steps_read", steps_read(inputs, outputs, 8))
             report("inl_pct", inl_pct(inputs, outputs))
         elif args.kind == "modes":
-            # Each gain has a flush row ahead of its nine ramp rows, which
-            # clears the pixel lag of the previous block and is not counted.
+            # Each gain has a dark flush row ahead of its nine ramp rows. It
+            # keeps the top of one block from standing next to the bottom of
+            # the next, and is not counted.
             rows = cds_rows(record, 3 * (1 + 9))
             ramps = [rows[10 * block + 1:10 * block + 10] for block in range(3)]
             total = 0
