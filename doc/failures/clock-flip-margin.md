@@ -1,5 +1,7 @@
 # Clock driver: level shifter flip margin at the crossing
 
+All figures in this note are from schematic simulations in ngspice, the runs that its sections describe; no layout was drawn or extracted.
+
 ## 1 Observation
 
 The clock driver testbench was run at ss, -20 C, with vdda raised to 3.6 V and vddl at 1.62 V (`signoff sim ... clock_driver --corner ss_cold --at vdd=3.6`). With the first shifter sizes (pull-down NMOS W 1 L 0.5, cross-coupled PMOS W 0.42 L 2) the weakest shifter flipped only once its input reached 1.17 V, a flip margin of 1.38 against the required 1.5. The ratio of pull-down current to held-on PMOS current at the flip point was 3.7 in the same condition, so the shifter did flip at a full 1.62 V input, but with too little room.

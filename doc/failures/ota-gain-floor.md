@@ -1,5 +1,7 @@
 # OTA: open-loop gain at the bottom of the output range
 
+All figures in this note are from schematic simulations in ngspice, the runs that its sections describe; no layout was drawn or extracted.
+
 ## 1 Observation
 
 The plain folded cascode (input pair W 48 L 1, sinks and cascodes of nfet_g5v0d10v5, top mirror W 12 L 2) was run open loop at tt with its cascode gates from ideal sources and the DC loop closed by a bench inductor. With out at 0.95 and 1.45 V the gain was 72 and 75 dB, but with out at 0.45 V it was 60 dB. With wider sinks (W 36 L 2) a sweep of vcn from 1.0 to 1.3 V peaked at 65 dB, and doubling the sink and cascode widths again raised the peak only to 69 dB while the phase margin with 0.3 pF fell from 57 to 48 degrees.

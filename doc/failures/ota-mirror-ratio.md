@@ -1,5 +1,7 @@
 # OTA: mirror ratios set by device width
 
+All figures in this note are from schematic simulations in ngspice, the runs that its sections describe; no layout was drawn or extracted.
+
 ## 1 Observation
 
 In the first sizing runs the tail was one PMOS of W 44 L 2 mirrored from a vbp diode of W 4 L 2, meant to give 11 uA. The operating point at tt gave 9.6 uA. A direct check at equal drain voltage gave 8.3 uA from one W 40 device against 10.0 uA from ten W 4 devices, and for the NMOS sinks 9.5 uA from one W 9.6 L 4 device against 8.0 uA from eight W 1.2 L 4 devices.

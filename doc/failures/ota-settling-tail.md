@@ -1,5 +1,7 @@
 # OTA: slow tail in the step response
 
+All figures in this note are from schematic simulations in ngspice, the runs that its sections describe; no layout was drawn or extracted.
+
 ## 1 Observation
 
 A development testbench steps the OTA in a gain-9 capacitive loop (C2 125 fF, C1 1 pF, 0.5 pF on out) by 0.9 V at the output. At ss_hot the error fell below 0.1% after about 300 ns but then overshot to +0.38% and decayed with a time constant near 300 ns, so it stayed above 0.1% until about 0.8 us. At tt the overshoot was +0.09%.

@@ -1,5 +1,7 @@
 # OTA: cascode bias loop left in its low state
 
+All figures in this note are from schematic simulations in ngspice, the runs that its sections describe; no layout was drawn or extracted.
+
 ## 1 Observation
 
 The start-up testbench ramps vdda from 0 to its corner value in 1 us with no operating point. With the first start-up device (an NMOS from vcp to vcn with its gate on ibias) the loop stayed low at tt for the whole 20 us: vcn 0.41 V, vcp 0.48 V under vdda, out 0.09 V and the boost output g4 at ground. A later version with a three-device start-up and 300 fF decoupling on vcp and vcn failed in the same way at ff_hot (vcn 0.61 V at 20 us).

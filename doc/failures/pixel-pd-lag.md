@@ -1,5 +1,7 @@
 # Pixel model: photodiode dump and lag
 
+All figures in this note are from schematic simulations in ngspice, the runs that its sections describe; no layout was drawn or extracted.
+
 ## 1 Observation
 
 The first pixel model had a linear 10 fF capacitor from pd to vss, a follower of W 4 L 0.9, a 1 x 1 um MIM on fd and a TX of W 0.42 L 0.5. It was run at tt for five rows into the column line, the sink and a 1 pF load, with 2 fC pulled from pd in the second row only. The column stepped by 1.67 V in the first row, which had no charge, and by 381, 53 and 31 mV in the dark rows after the charged one.

@@ -1,5 +1,7 @@
 # Pixel model: dead zone and lag of the transfer
 
+All figures in this note are from schematic simulations in ngspice, the runs that its sections describe; no layout was drawn or extracted.
+
 ## 1 Observation
 
 The 9-step ramp at gain 8 through the whole column at tt had an INL of 1.33%. Its first charged row stepped the column by about 11 mV more than the dark row before it for 15.6 mV of charge, and the next rows by 16 to 25 mV more each. pixel_row was extended with the sequencer row timing and run with the previous pixel model. A row of one 15.6 mV unit stepped the column by 7.9 mV at tt and by 2.9 to 8.2 mV at the other corners, and the dark row after a 1.0 V row still stepped by 24 to 34 mV.
