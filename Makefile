@@ -12,9 +12,13 @@ LEAVES    = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  = $(LEAVES:%=build/xschem/%.spice)
 SIM_DIR   = build/signoff/epicol.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all netlist rtl sim test unit signoff clean
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN     = ota sc_switches sc_caps
+LAYOUTS   = $(DRAWN:%=build/mag/%.gds)
 
-all: netlist rtl
+.PHONY: all netlist rtl layout drc lvs pex sim test unit signoff clean
+
+all: netlist rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -39,6 +43,29 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Layout of the drawn leaves, Magic in batch
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# Each script draws at fixed coordinates and writes CELL.gds, with the kit's
+# device subcells in it, into the folder it runs in.
+build/mag/%.gds: mag/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "no $@ written"; tail -20 $(@D)/$*.log; exit 1; }
+
+drc: layout netlist
+	@for cell in $(DRAWN); do signoff run signoff/epicol_$$cell.toml --only drc || exit 1; done
+
+lvs: layout netlist
+	@for cell in $(DRAWN); do signoff run signoff/epicol_$$cell.toml --only lvs || exit 1; done
+
+pex: layout netlist
+	@for cell in $(DRAWN); do signoff extract signoff/epicol_$$cell.toml || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Ramp at one corner, with its plot

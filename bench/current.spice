@@ -5,6 +5,7 @@ current - supply current of one column over a row
 
 .include spice/column.spice
 .include bench/pixel.spice
+.include bench/supplies.spice
 .include bench/fixture.spice
 
 .param gain_code1 = 1

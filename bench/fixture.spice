@@ -1,12 +1,10 @@
 * ============================================================================
-* fixture.spice  -  supplies, biases, pixel, column line and ADC load
+* fixture.spice  -  biases, pixel, column line and ADC load
 * ============================================================================
 
 * ---------------------------------------------------------------------------
-* Supplies and references
+* Pixel supply, references and biases
 * ---------------------------------------------------------------------------
-vdda     vdda     0 {vdd}
-vddl     vddl     0 {vdd_logic}
 vpix     vpix     0 {vdd}
 vref     vref_src 0 0.45
 rref     vref_src vref 1k

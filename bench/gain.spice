@@ -5,6 +5,7 @@ gain - gain-8 error from the slope of two CDS rows
 
 .include spice/column.spice
 .include bench/pixel.spice
+.include bench/supplies.spice
 .include bench/fixture.spice
 
 .param gain_code1 = 1

@@ -5,6 +5,7 @@ modes - pixel ramps at gains 1, 4 and 8 through the sequencer
 
 .include spice/column.spice
 .include bench/pixel.spice
+.include bench/supplies.spice
 .include bench/fixture.spice
 .include bench/sequenced.spice
 

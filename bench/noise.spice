@@ -5,6 +5,7 @@ noise - input-referred noise at gain 8, estimate from .noise plus kT/C
 
 .include spice/column.spice
 .include bench/pixel.spice
+.include bench/supplies.spice
 .include bench/fixture.spice
 
 * ---------------------------------------------------------------------------

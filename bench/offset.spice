@@ -5,6 +5,7 @@ offset - input-referred column offset at gain 8, no signal
 
 .include spice/column.spice
 .include bench/pixel.spice
+.include bench/supplies.spice
 .include bench/fixture.spice
 
 .param gain_code1 = 1

@@ -1,6 +1,6 @@
-psrr - analog supply rejection at 100 kHz, phi2, gain 8, input referred
+psrr - analog supply rejection at 100 kHz from sampled rows at gain 8
 * ============================================================================
-* psrr.spice  -  vdda to out against col to out, phi2 at gain 8
+* psrr.spice  -  10 mV at 100 kHz on vdda over eleven dark rows at gain 8
 * ============================================================================
 
 .include spice/column.spice
@@ -8,43 +8,31 @@ psrr - analog supply rejection at 100 kHz, phi2, gain 8, input referred
 .include bench/fixture.spice
 
 * ---------------------------------------------------------------------------
-* Static phi2 at gain 8
+* Ripple on vdda only; the pixel supply stays clean
 * ---------------------------------------------------------------------------
-.param cfg_phi1 = 0
-.param cfg_phi2 = 1
-.param cfg_gain1 = 1
-.param cfg_gain0 = 0
-.include bench/static.spice
 
-* The inductor gives sum its DC path, and is large so that its resonance
-* with C2 stays below 1 kHz.
-xcol   vdda 0 vddl col_in vref isink ibias phi1 phi2 gain1 gain0 out ota_out sum sum
-+      column_core
-vcol   col_in col dc 0 ac 0
-lclose ota_out sum 1Meg
+* The 10 us ripple period against the 4 us row puts each row at another
+* phase of the ripple, so the reset and signal samples see different values.
+vdda vdda 0 sin({vdd} 10m 100k)
+vddl vddl 0 {vdd_logic}
+
+.param gain_code1 = 1
+.param gain_code0 = 0
+.include bench/rows.spice
+ipd pd 0 0
+
+xcol vdda 0 vddl col vref isink ibias phi1 phi2 gain1 gain0 out ota_out sum sum
++    column_core
+
+.save v(phi1) v(vdda) v(col) v(out)
+.tran 5n 44.2u
 
 .control
 set num_threads=1
-op
-let sum_error = v(sum) - v(vref)
-if abs(sum_error) > 10m
-  echo "psrr: .op leaves sum $&sum_error V from vref"
-  quit 1
-end
-alter @vdda[acmag] = 1
-ac lin 1 100k 100k
-let supply_gain = abs(v(out))
-set supply_gain = $&supply_gain
-alter @vdda[acmag] = 0
-alter @vcol[acmag] = 1
-ac lin 1 100k 100k
-let signal_gain = abs(v(out) / v(col_in))
-if $supply_gain <= 0
-  echo "psrr: no supply transfer"
-  quit 1
-end
-let rejection_db = 20 * log10(signal_gain / $supply_gain)
-echo "signal_gain = $&signal_gain"
-echo "rejection_db = $&rejection_db"
+run
+linearize v(phi1) v(vdda) v(col) v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat v(phi1) v(vdda) v(col) v(out)
 .endc
 .end

@@ -5,6 +5,7 @@ ramp - 9-step pixel ramp at gain 8 through the sequencer
 
 .include spice/column.spice
 .include bench/pixel.spice
+.include bench/supplies.spice
 .include bench/fixture.spice
 .include bench/sequenced.spice
 

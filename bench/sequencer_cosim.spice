@@ -41,10 +41,17 @@ aseq [clk rst_n_d start_d gain_in1_d gain_in0_d]
 aphase [phi1_d phi2_d gain1_d gain0_d] [phi1_s phi2_s gain1_s gain0_s] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd_logic} out_undef={0.5*vdd_logic}
 + t_rise=2n t_fall=2n
-rphi1  phi1_s  phi1  1k
-rphi2  phi2_s  phi2  1k
-rgain1 gain1_s gain1 1k
-rgain0 gain0_s gain0 1k
+
+* The output stage runs from vddl, so a pin can't stand above it while the
+* logic supply is low or ramping.
+bphi1  phi1_v  vssa v = v(phi1_s, vssa)  * min(max(v(vddl, vssa) / {vdd_logic}, 0), 1)
+bphi2  phi2_v  vssa v = v(phi2_s, vssa)  * min(max(v(vddl, vssa) / {vdd_logic}, 0), 1)
+bgain1 gain1_v vssa v = v(gain1_s, vssa) * min(max(v(vddl, vssa) / {vdd_logic}, 0), 1)
+bgain0 gain0_v vssa v = v(gain0_s, vssa) * min(max(v(vddl, vssa) / {vdd_logic}, 0), 1)
+rphi1  phi1_v  phi1  1k
+rphi2  phi2_v  phi2  1k
+rgain1 gain1_v gain1 1k
+rgain0 gain0_v gain0 1k
 
 * ----------------------------------------------------------------------------
 * Row driver at vdda

@@ -5,6 +5,7 @@ settling - 1 V step at the buffer output into 1 pF, gain 8
 
 .include spice/column.spice
 .include bench/pixel.spice
+.include bench/supplies.spice
 .include bench/fixture.spice
 .include bench/drive.spice
 

@@ -5,6 +5,7 @@ stability - OTA loop gain in every switch configuration
 
 .include spice/column.spice
 .include bench/pixel.spice
+.include bench/supplies.spice
 .include bench/fixture.spice
 
 * ---------------------------------------------------------------------------

@@ -98,21 +98,27 @@ module sequencer (
     // Gain code synchroniser and latch
     // ------------------------------------------------------------------------
 
-    // The code is taken only when the second and third stages agree, so bits
-    // that change on different edges keep the old code for one more row.
+    // A code is taken only after gain_sync has held it for STABLE_CYCLES
+    // cycles, so the two bits of a change may be skewed by up to four
+    // cycles without a third code, or a passing 11, being latched.
+    localparam int STABLE_CYCLES = 6;
+
     logic [1:0] gain_meta;
     logic [1:0] gain_sync;
-    logic [1:0] gain_prev;
+    logic [2:0] gain_held;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gain_meta <= CODE_GAIN8;
             gain_sync <= CODE_GAIN8;
-            gain_prev <= CODE_GAIN8;
+            gain_held <= 3'd0;
         end else begin
             gain_meta <= gain_in;
             gain_sync <= gain_meta;
-            gain_prev <= gain_sync;
+            if (gain_meta != gain_sync)
+                gain_held <= 3'd0;
+            else if (gain_held != 3'd7)
+                gain_held <= gain_held + 3'd1;
         end
     end
 
@@ -120,7 +126,7 @@ module sequencer (
         if (!rst_n) begin
             gain         <= CODE_GAIN8;
             gain_invalid <= 1'b0;
-        end else if (row_begin && gain_sync == gain_prev) begin
+        end else if (row_begin && gain_held >= 3'(STABLE_CYCLES - 1)) begin
             gain         <= (gain_sync == CODE_INVALID) ? CODE_GAIN8 : gain_sync;
             gain_invalid <= (gain_sync == CODE_INVALID);
         end

@@ -83,12 +83,18 @@ def rising_edges(times, values, threshold):
 # Rows
 # ----------------------------------------------------------------------------
 
-def cds_rows(record, count, phi1="v(phi1)", col="v(col)", out="v(ota_out)"):
-    """Reset and signal samples of the last count rows; earlier rows settle."""
-    times = column(record, "time")
+def row_starts(record, phi1="v(phi1)"):
+    """Rising edges of phi1, one a row."""
     clock = column(record, phi1)
     level = 0.5 * (float(np.max(clock)) + float(np.min(clock)))
-    starts = rising_edges(times, clock, level)
+    return rising_edges(column(record, "time"), clock, level)
+
+
+def cds_rows(record, count, phi1="v(phi1)", col="v(col)", out="v(ota_out)",
+             flag=None):
+    """Reset and signal samples of the last count rows; earlier rows settle."""
+    times = column(record, "time")
+    starts = row_starts(record, phi1)
     if len(starts) < count:
         raise RecordError(f"{len(starts)} rows found, {count} wanted")
     rows = []
@@ -100,6 +106,8 @@ def cds_rows(record, count, phi1="v(phi1)", col="v(col)", out="v(ota_out)"):
             "out_hold": sample(times, column(record, out), start + HOLD_AT_US * 1e-6),
             "out_signal": sample(times, column(record, out), start + SIGNAL_AT_US * 1e-6),
         })
+        if flag is not None:
+            rows[-1]["flag"] = sample(times, column(record, flag), start + SIGNAL_AT_US * 1e-6)
     return rows
 
 
@@ -148,6 +156,52 @@ def gain_error_pct(first, second, gain):
     return 100.0 * abs(slope / C1_OVER_C2[gain] - 1.0)
 
 
+def row_gain(row):
+    """Gain of one row as the ADC reads it, from the hold to phi2."""
+    step_in = row["col_reset"] - row["col_signal"]
+    if abs(step_in) < 1e-3:
+        raise RecordError("a row carries no input")
+    return row_gain_free(row) / step_in
+
+
+def third_gain_rows(gains, allowed, tolerance=0.1):
+    """Rows whose gain is within tolerance of none of the gains allowed there."""
+    if len(gains) != len(allowed):
+        raise RecordError(f"{len(gains)} rows read, {len(allowed)} expected")
+    return sum(1 for gain, choices in zip(gains, allowed)
+               if not any(abs(gain / choice - 1.0) < tolerance for choice in choices))
+
+
+def parse_allowed(words):
+    """Gains allowed in each row, such as ["4", "4,8", "8"]."""
+    try:
+        allowed = [[float(part) for part in word.split(",")] for word in words]
+    except ValueError as error:
+        raise RecordError(f"unparsed gain list ({error})") from error
+    if not allowed or any(choice not in C1_OVER_C2 for row in allowed for choice in row):
+        raise RecordError("the allowed gains must be 1, 4 or 8")
+    return allowed
+
+
+def supply_rejection_db(record, rows, reads, gain):
+    """Ripple rms on vdda over the row-to-row rms of reads, input referred."""
+    spread = float(np.std(np.asarray(reads))) / C1_OVER_C2[gain]
+    if spread < 1e-9:
+        raise RecordError("the rows show no spread, so no rejection can be read")
+    times = column(record, "time")
+    supply = column(record, "v(vdda)")
+    inside = (times >= rows[0]["start"]) & (times <= rows[-1]["start"] + 4e-6)
+    ripple = float(np.std(supply[inside]))
+    if ripple < 1e-6:
+        raise RecordError("vdda carries no ripple")
+    return 20.0 * math.log10(ripple / spread), spread
+
+
+def row_gain_free(row):
+    """Output change from the hold to phi2, as the ADC reads it."""
+    return row["out_signal"] - row["out_hold"]
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -160,8 +214,10 @@ def report(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["ramp", "modes", "gain"])
+    parser.add_argument("kind", choices=["ramp", "modes", "gain", "skew", "psrr"])
     parser.add_argument("record")
+    parser.add_argument("allowed", nargs="*",
+                        help="skew: gains allowed in each row read, as 4 4,8 8")
     args = parser.parse_args(argv)
 
     try:
@@ -185,10 +241,37 @@ def main(argv=None):
                 total += count
             report("steps_read", total)
             rows = [row for ramp in ramps for row in ramp]
+        elif args.kind == "skew":
+            # The first row settles at the reset code and is not read.
+            allowed = parse_allowed(args.allowed)
+            rows = cds_rows(record, len(allowed) + 1, flag="v(gain_invalid)")
+            found = len(row_starts(record))
+            if found != len(allowed) + 1:
+                raise RecordError(f"{found} rows in the record, {len(allowed) + 1} expected")
+            rows = rows[1:]
+            gains = [row_gain(row) for row in rows]
+            for index, gain in enumerate(gains):
+                report(f"gain_row{index + 1}", gain)
+            report("third_gain_rows", third_gain_rows(gains, allowed))
+            level = 0.5 * float(np.max(column(record, "v(phi1)")))
+            report("invalid_rows", sum(1 for row in rows if row["flag"] > level))
+        elif args.kind == "psrr":
+            # The phi2 level holds both samples of the analog CDS, so the
+            # ripple sampled in phi1 counts. The ADC's own read of the hold
+            # is given apart, since S_in's charge on C1 moves it too.
+            rows = cds_rows(record, 10, out="v(out)")
+            signals = [row["out_signal"] for row in rows]
+            rejection, spread = supply_rejection_db(record, rows, signals, 8)
+            report("spread_uv_rms", 1e6 * spread)
+            report("rejection_db", rejection)
+            reads = [row_gain_free(row) for row in rows]
+            rejection, spread = supply_rejection_db(record, rows, reads, 8)
+            report("hold_read_spread_uv_rms", 1e6 * spread)
+            report("hold_read_rejection_db", rejection)
         else:
             rows = cds_rows(record, 2)
             report("error_pct", gain_error_pct(rows[0], rows[1], 8))
-        if args.kind != "gain":
+        if args.kind in ("ramp", "modes"):
             report("col_reset_v", rows[0]["col_reset"])
             report("col_lowest_v", min(row["col_signal"] for row in rows))
     except RecordError as error:

@@ -179,3 +179,172 @@ def test_missing_vector_fails(tmp_path):
     text = path.read_text().replace("v(ota_out)", "v(other)", 1)
     path.write_text(text)
     assert cds.main(["ramp", str(path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Gain pins changed with skewed bits
+# ----------------------------------------------------------------------------
+
+def skew_record(path, gains, invalid=(), step=0.0625, hold=0.43):
+    """Rows whose output rises from the hold level by gain * step in phi2.
+
+    The first of gains is the settling row, which is not read."""
+    times = np.arange(0.0, ROW * len(gains) + 1e-6, 10e-9)
+    phi1 = np.zeros_like(times)
+    col = np.full_like(times, 2.1)
+    out = np.full_like(times, hold)
+    flag = np.zeros_like(times)
+    for index, gain in enumerate(gains):
+        start = 0.2e-6 + index * ROW
+        phi1[(times >= start) & (times < start + 1.0e-6)] = 1.8
+        row = (times >= start) & (times < start + ROW)
+        col[row & (times >= start + 1.1e-6)] = 2.1 - step
+        out[row & (times >= start + 1.8e-6)] = hold + gain * step
+        if index in invalid:
+            flag[row] = 1.8
+    with open(path, "w") as handle:
+        handle.write("time v(phi1) v(col) v(ota_out) v(gain_invalid)\n")
+        for sample_row in zip(times, phi1, col, out, flag):
+            handle.write(" ".join(f"{value:.9e}" for value in sample_row) + "\n")
+    return path
+
+
+def skew_figures(path, allowed, capsys):
+    status = cds.main(["skew", str(path)] + allowed)
+    text = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in text.strip().splitlines())
+    return status, {key: float(value) for key, value in values.items()}
+
+
+ALLOWED = ["4", "4", "4,8", "8", "8"]
+
+
+def test_skew_old_or_new_gain_reads_no_third(tmp_path, capsys):
+    for middle in (4, 8):
+        path = skew_record(tmp_path / f"s{middle}.dat", [8, 4, 4, middle, 8, 8])
+        status, values = skew_figures(path, ALLOWED, capsys)
+        assert status == 0
+        assert values["third_gain_rows"] == 0
+        assert values["gain_row3"] == pytest.approx(middle, rel=1e-3)
+        assert values["invalid_rows"] == 0
+
+
+def test_skew_order_of_the_allowed_gains_does_not_matter(tmp_path, capsys):
+    path = skew_record(tmp_path / "s.dat", [8, 4, 4, 1, 8, 8])
+    _, forward = skew_figures(path, ["4", "4", "4,8", "8", "8"], capsys)
+    _, backward = skew_figures(path, ["4", "4", "8,4", "8", "8"], capsys)
+    assert forward["third_gain_rows"] == backward["third_gain_rows"] == 1
+
+
+def test_skew_third_gain_and_half_gain_are_caught(tmp_path, capsys):
+    for wrong in (1, 2, 16):
+        path = skew_record(tmp_path / f"w{wrong}.dat", [8, 4, 4, wrong, 8, 8])
+        _, values = skew_figures(path, ALLOWED, capsys)
+        assert values["third_gain_rows"] == 1
+
+
+def test_skew_inverted_output_is_a_third_gain(tmp_path, capsys):
+    path = skew_record(tmp_path / "n.dat", [8, 4, 4, -4, 8, 8])
+    _, values = skew_figures(path, ALLOWED, capsys)
+    assert values["third_gain_rows"] == 1
+
+
+def test_skew_settling_row_is_not_read(tmp_path, capsys):
+    path = skew_record(tmp_path / "f.dat", [1, 4, 4, 4, 8, 8], invalid=(0,))
+    _, values = skew_figures(path, ALLOWED, capsys)
+    assert values["third_gain_rows"] == 0
+    assert values["invalid_rows"] == 0
+
+
+def test_skew_counts_rows_with_gain_invalid(tmp_path, capsys):
+    path = skew_record(tmp_path / "i.dat", [8, 4, 4, 4, 8, 8], invalid=(5,))
+    _, values = skew_figures(path, ALLOWED, capsys)
+    assert values["invalid_rows"] == 1
+
+
+@pytest.mark.parametrize("allowed", [["4", "4", "4,x", "8", "8"], ["4", "4", "2", "8", "8"],
+                                     ["4", "8"], []])
+def test_skew_garbled_or_mismatched_gain_list_fails(tmp_path, capsys, allowed):
+    path = skew_record(tmp_path / "g.dat", [8, 4, 4, 4, 8, 8])
+    assert cds.main(["skew", str(path)] + allowed) == 1
+
+
+def test_skew_missing_flag_vector_fails(tmp_path):
+    path = write_record(tmp_path / "r.dat", [0.0625] * 6)
+    assert cds.main(["skew", str(path)] + ALLOWED) == 1
+
+
+# ----------------------------------------------------------------------------
+# Supply rejection from sampled rows
+# ----------------------------------------------------------------------------
+
+def psrr_record(path, errors, ripple=10e-3, hold_errors=None, supply=True):
+    """Eleven rows; row k reads errors[k] at the output in phi2, vdda ripples."""
+    times = np.arange(0.0, ROW * len(errors) + 1e-6, 10e-9)
+    phi1 = np.zeros_like(times)
+    col = np.full_like(times, 2.2)
+    out = np.full_like(times, 1.5)
+    vdda = 3.3 + ripple * np.sin(2 * np.pi * 100e3 * times)
+    for index, error in enumerate(errors):
+        start = 0.2e-6 + index * ROW
+        phi1[(times >= start) & (times < start + 1.0e-6)] = 1.8
+        row = (times >= start) & (times < start + ROW)
+        if hold_errors is not None:
+            out[row & (times >= start + 1.0e-6)] = 1.5 + hold_errors[index]
+        out[row & (times >= start + 1.8e-6)] = 1.5 + error
+    names = ["time", "v(phi1)", "v(vdda)", "v(col)", "v(out)"]
+    columns = [times, phi1, vdda, col, out]
+    if not supply:
+        names.pop(2)
+        columns.pop(2)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for sample_row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in sample_row) + "\n")
+    return path
+
+
+def test_psrr_known_spread_gives_its_rejection(tmp_path, capsys):
+    # Reads alternate by +-0.8 mV at the output: 100 uV rms at the input at
+    # gain 8, against 7.07 mV rms of ripple, which is 36.99 dB.
+    errors = [0.0] + [0.8e-3 * (-1) ** k for k in range(10)]
+    path = psrr_record(tmp_path / "p.dat", errors)
+    status, values = figures("psrr", path, capsys)
+    assert status == 0
+    assert values["spread_uv_rms"] == pytest.approx(100.0, rel=0.01)
+    assert values["rejection_db"] == pytest.approx(36.99, abs=0.05)
+
+
+def test_psrr_twice_the_spread_is_6_db_less(tmp_path, capsys):
+    errors = [0.0] + [0.8e-3 * (-1) ** k for k in range(10)]
+    _, single = figures("psrr", psrr_record(tmp_path / "a.dat", errors), capsys)
+    _, double = figures("psrr", psrr_record(tmp_path / "b.dat", [2 * e for e in errors]), capsys)
+    assert single["rejection_db"] - double["rejection_db"] == pytest.approx(6.02, abs=0.05)
+
+
+def test_psrr_hold_read_counts_the_hold_apart(tmp_path, capsys):
+    errors = [0.0] + [0.8e-3 * (-1) ** k for k in range(10)]
+    path = psrr_record(tmp_path / "h.dat", errors, hold_errors=[e / 2 for e in errors])
+    _, values = figures("psrr", path, capsys)
+    assert values["rejection_db"] == pytest.approx(36.99, abs=0.05)
+    assert values["hold_read_spread_uv_rms"] == pytest.approx(50.0, rel=0.01)
+
+
+def test_psrr_settling_row_is_not_read(tmp_path, capsys):
+    errors = [0.5] + [0.8e-3 * (-1) ** k for k in range(10)]
+    _, values = figures("psrr", psrr_record(tmp_path / "s.dat", errors), capsys)
+    assert values["rejection_db"] == pytest.approx(36.99, abs=0.05)
+
+
+def test_psrr_without_spread_or_ripple_fails(tmp_path):
+    flat = psrr_record(tmp_path / "f.dat", [0.0] * 11)
+    assert cds.main(["psrr", str(flat)]) == 1
+    errors = [0.0] + [0.8e-3 * (-1) ** k for k in range(10)]
+    still = psrr_record(tmp_path / "n.dat", errors, ripple=0.0)
+    assert cds.main(["psrr", str(still)]) == 1
+
+
+def test_psrr_missing_supply_vector_fails(tmp_path):
+    errors = [0.0] + [0.8e-3 * (-1) ** k for k in range(10)]
+    path = psrr_record(tmp_path / "m.dat", errors, supply=False)
+    assert cds.main(["psrr", str(path)]) == 1

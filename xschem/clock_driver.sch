@@ -344,3 +344,46 @@ C {lab_pin.sym} 1980 1040 0 0 {name=lMNc4_1 lab=gain0_hv_b}
 C {lab_pin.sym} 2020 1070 0 0 {name=lMNc4_2 lab=vssa}
 C {lab_pin.sym} 2020 1040 0 0 {name=lMNc4_3 lab=vssa}
 T {series pair, twice the width} 2060 1050 0 0 0.15 0.15 {}
+T {rest without vddl} 2500 -660 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -600 0 0 {name=MPk1 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2520 -630 0 0 {name=lMPk1_0 lab=vdda}
+C {lab_pin.sym} 2480 -600 0 0 {name=lMPk1_1 lab=park_top}
+C {lab_pin.sym} 2520 -570 0 0 {name=lMPk1_2 lab=park_top}
+C {lab_pin.sym} 2520 -600 0 0 {name=lMPk1_3 lab=vdda}
+T {diode drop, off while vddl is up} 2560 -590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -480 0 0 {name=MPk2 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2520 -510 0 0 {name=lMPk2_0 lab=park_top}
+C {lab_pin.sym} 2480 -480 0 0 {name=lMPk2_1 lab=vddl}
+C {lab_pin.sym} 2520 -450 0 0 {name=lMPk2_2 lab=park}
+C {lab_pin.sym} 2520 -480 0 0 {name=lMPk2_3 lab=vdda}
+T {weak, raises park when vddl is 0} 2560 -470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -360 0 0 {name=MNk W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2520 -390 0 0 {name=lMNk_0 lab=park}
+C {lab_pin.sym} 2480 -360 0 0 {name=lMNk_1 lab=vddl}
+C {lab_pin.sym} 2520 -330 0 0 {name=lMNk_2 lab=vssa}
+C {lab_pin.sym} 2520 -360 0 0 {name=lMNk_3 lab=vssa}
+T {holds park low from vddl 0.8 V} 2560 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -220 0 0 {name=MNpPhi1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2520 -250 0 0 {name=lMNpPhi1_0 lab=phi1_hv}
+C {lab_pin.sym} 2480 -220 0 0 {name=lMNpPhi1_1 lab=park}
+C {lab_pin.sym} 2520 -190 0 0 {name=lMNpPhi1_2 lab=vssa}
+C {lab_pin.sym} 2520 -220 0 0 {name=lMNpPhi1_3 lab=vssa}
+T {phi1 off, beats the L 3 pull-up} 2560 -210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -100 0 0 {name=MNpPhi2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2520 -130 0 0 {name=lMNpPhi2_0 lab=phi2_hv}
+C {lab_pin.sym} 2480 -100 0 0 {name=lMNpPhi2_1 lab=park}
+C {lab_pin.sym} 2520 -70 0 0 {name=lMNpPhi2_2 lab=vssa}
+C {lab_pin.sym} 2520 -100 0 0 {name=lMNpPhi2_3 lab=vssa}
+T {phi2 off} 2560 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 20 0 0 {name=MNpGain1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2520 -10 0 0 {name=lMNpGain1_0 lab=gain1_hv_b}
+C {lab_pin.sym} 2480 20 0 0 {name=lMNpGain1_1 lab=park}
+C {lab_pin.sym} 2520 50 0 0 {name=lMNpGain1_2 lab=vssa}
+C {lab_pin.sym} 2520 20 0 0 {name=lMNpGain1_3 lab=vssa}
+T {gain1 high, sections parked} 2560 30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 140 0 0 {name=MNpGain0 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2520 110 0 0 {name=lMNpGain0_0 lab=gain0_hv}
+C {lab_pin.sym} 2480 140 0 0 {name=lMNpGain0_1 lab=park}
+C {lab_pin.sym} 2520 170 0 0 {name=lMNpGain0_2 lab=vssa}
+C {lab_pin.sym} 2520 140 0 0 {name=lMNpGain0_3 lab=vssa}
+T {gain0 low, sections parked} 2560 150 0 0 0.15 0.15 {}
