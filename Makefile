@@ -11,12 +11,16 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES    = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  = $(LEAVES:%=build/xschem/%.spice)
 SIM_DIR   = build/signoff/epicol.sim.ramp/spec/ramp/$(CORNER)
+SEED     ?= 1
+
+CORNER_BENCHES   = ramp stability startup noise
+CROSSING_BENCHES = sink_dc ota_open gain clock_driver buffer_tran
 
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN     = ota sc_switches sc_caps
 LAYOUTS   = $(DRAWN:%=build/mag/%.gds)
 
-.PHONY: all netlist rtl layout drc lvs pex sim test unit signoff clean
+.PHONY: all netlist rtl layout drc lvs pex sim corners mc crossings test unit signoff clean
 
 all: netlist rtl layout
 
@@ -74,6 +78,31 @@ pex: layout netlist
 sim: all
 	signoff sim signoff/epicol.toml ramp --corner $(CORNER)
 	$(PYTHON) scripts/plot_ramp.py $(SIM_DIR)/ramp.dat build/sim/ramp_$(CORNER).png
+
+# ----------------------------------------------------------------------------
+# Corner table, mismatch and crossings (outside CI)
+# ----------------------------------------------------------------------------
+
+corners: all
+	@mkdir -p build/corners
+	@for bench in $(CORNER_BENCHES); do \
+	  signoff sim signoff/epicol.toml $$bench > build/corners/$$bench.log 2>&1 \
+	    || { tail -5 build/corners/$$bench.log; exit 1; }; \
+	done
+	@{ echo "# Corner runs of $$(git rev-parse --short HEAD)"; echo; \
+	   echo "Noise is an estimate from .noise plus kT/C terms, not a periodic noise analysis."; \
+	   for bench in $(CORNER_BENCHES); do \
+	     echo; echo "## $$bench"; echo; cat build/signoff/epicol.sim.$$bench/spec/table.md; \
+	   done; } > build/corners/table.md
+	@cat build/corners/table.md
+
+mc: all
+	signoff sim signoff/epicol.toml offset --samples 30 --seed $(SEED)
+
+crossings: all
+	@rm -rf build/crossings
+	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 3 -I{} scripts/crossings.sh {}
+	@cat $(CROSSING_BENCHES:%=build/crossings/%.txt) > build/crossings/all.txt
 
 # ----------------------------------------------------------------------------
 # Everything CI runs

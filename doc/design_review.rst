@@ -86,8 +86,9 @@ The table lists each fault with its severity, the fix and what covers it.
        a gain-1 row with gain_invalid low.
      - breaks function
      - Two-flop synchroniser, a code latched only when stable for two cycles
-     - sequencer bench with skewed gain bits, not built yet
-       (signoff/pending)
+     - gain_skew bench in the column (rows gain_skew and
+       gain_skew_invalid at tt); the sequencer's own bench with skews of
+       one to six cycles is not built yet (signoff/pending)
 
 2 Second review
 ===============
@@ -115,3 +116,82 @@ A second reading of the plan found one more case, entered below.
        layout keys of signoff/epicol.toml.
      - the three configurations, listed in signoff/pending until the
        blocks are drawn
+
+3 Layout, model and sequencer plan
+==================================
+
+The plan's layout, model and sequencer sections and the first landing were
+read against cases that the benches of that landing did not contain. The
+table lists the seven findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The OTA alone in unity feedback with Cload and the buffer crosses at
+       29.8 MHz with 60.2 degrees at ff_cold, and 2 fF on each fold node
+       takes it under 60, a phase that never occurs in the column.
+     - false failure
+     - The OTA row is the gain-1 hold, the worst phase that occurs, with
+       8 Cu of feedback, C1 floating, Cload and the buffer into 1 pF
+     - ota_loop bench of signoff/epicol_ota.toml on the extracted OTA, at
+       every corner
+   * - R11
+     - gain_in from 01 to 10 with bit 0 falling two cycles before bit 1
+       rises, near cycle 76, latches 00, and the next row runs at gain 1; a
+       two-cycle 11 raises gain_invalid for a row.
+     - breaks function
+     - A code is latched only after gain_sync has held it for six cycles;
+       the gain pins may be skewed by up to four cycles (200 ns)
+     - gain_skew bench in the column at tt, rows gain_skew and
+       gain_skew_invalid; the sequencer bench is not built yet
+       (signoff/pending)
+   * - R12
+     - A model fed the nominal ramp misses by 170 to 219 mV, because the
+       pixel's conversion gain moves the top step from 104 to 153 mV, and
+       out in the hold lies 15 to 39 mV below its phi2 level.
+     - breaks model
+     - The model reads each row's measured col levels and is compared at
+       sample_sig only
+     - model bench, not built yet (signoff/pending)
+   * - R13
+     - An array row against 8, 2 and 1 measures a + b + c, which no code
+       selects, and a C2c unit wired into C2b still reads 8, 2 and 1.
+     - false figure
+     - Gains 8, 4 and 1 from a, a + b and a + b + c + d, with the
+       unselected sections on sum and the selected ones on ota_out, as
+       the switches set them
+     - caps bench of signoff/epicol_sc_caps.toml on the extracted array,
+       and the planted fault sc_caps_unit_wrong_section
+   * - R14
+     - S_in settles to 0.1% in about 110 ns of the 1 us, so a settling row
+       on the switches fails only where LVS already does.
+     - row catches nothing
+     - The switch row is the sigma of the input-referred pedestal of S_rst
+       and its dummy at gain 8 over 30 seeded samples
+     - switches bench of signoff/epicol_sc_switches.toml on the extracted
+       switches, at every corner
+   * - R15
+     - With vdda up and vddl at 0 every shifter's inner node sits near
+       vdda/2, vdda draws 160 uA at tt, S_rst and S_in are both on, and
+       selb and selb_b are both low.
+     - breaks function at power-up
+     - A detector in the clock driver raises park while vddl is below
+       about 0.8 V and pulls each shifter to its rest (phases off, C2
+       sections parked), with no crowbar current
+     - supply_order bench at every corner, rows supply_order_parked,
+       supply_order_current and supply_order_first_row
+   * - R16
+     - 10 mV at 100 kHz on vdda over ten rows at gain 8 gives 112 to
+       115 uV rms row to row at the input (36 dB), where .ac in a static
+       phi2 gives 41 dB.
+     - false figure (stretch row)
+     - The psrr bench runs eleven rows with the ripple on vdda and a clean
+       pixel supply, and reads the row-to-row spread of the phi2 level
+     - psrr bench (stretch row psrr)
