@@ -30,8 +30,11 @@ xclk   phi1 phi2 gain1 gain0 phi1e phi1e_b sin sin_b selb selb_b selcd selcd_b
 +      vddl vdda vssa clock_driver
 
 * ---------------------------------------------------------------------------
-* Estimated wire loads, until the blocks are drawn and extracted
+* Estimated loads of the wires between leaves
 * ---------------------------------------------------------------------------
+
+* The top level is not drawn, so these wires are estimates. Wiring inside the
+* OTA, the switches and the array comes from their extraction.
 cw_col     col     vssa 20f
 cw_cin     cin     vssa 15f
 cw_sum     sum     vssa 10f
