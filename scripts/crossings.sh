@@ -16,10 +16,16 @@ log=$out/$bench.txt
 # Supply crossings, which signoff sets directly
 # ----------------------------------------------------------------------------
 
+# A missed row makes signoff sim exit non-zero; that is a result to record.
+# A run that prints no figure at all could not run, and stops the script.
 run_signoff() {
   local name=$1; shift
   echo "== $bench $name: signoff sim $config $bench $*" >> "$log"
-  signoff sim "$config" "$bench" "$@" >> "$log" 2>&1
+  local text status=0
+  text=$(signoff sim "$config" "$bench" "$@" 2>&1) || status=$?
+  echo "$text" >> "$log"
+  [ "$status" = 0 ] || echo "(signoff sim exit $status)" >> "$log"
+  grep -q "^$bench " <<< "$text" || { echo "crossings: $bench $name printed no figure" | tee -a "$log"; exit 1; }
 }
 
 run_signoff "ss_cold_vdda_3.6" --corner ss_cold --at vdd=3.6
@@ -35,8 +41,9 @@ swap_rescap() {
   local corner=$1 from=$2 to=$3 name=$4
   echo "== $bench $name: signoff sim $config $bench --corner $corner, rescap $from -> $to" >> "$log"
   signoff sim "$config" "$bench" --corner "$corner" > /dev/null 2>&1 || true
-  local src=$sim/$corner dst=$out/$bench.$name
-  [ -f "$src/run.sp" ] || { echo "crossings: no deck in $src" | tee -a "$log"; exit 1; }
+  local dst=$out/$bench.$name src
+  src=$( (ls -d "$sim/$corner" "$sim/${corner}_"* 2>/dev/null || true) | head -n 1)
+  [ -n "$src" ] && [ -f "$src/run.sp" ] || { echo "crossings: no deck for $corner in $sim" | tee -a "$log"; exit 1; }
   rm -rf "$dst"
   cp -r "$src" "$dst"
   grep -q "rescap/$from" "$dst/run.sp" || { echo "crossings: no $from in $dst/run.sp" | tee -a "$log"; exit 1; }
