@@ -86,18 +86,18 @@ sim: all
 corners: all
 	@mkdir -p build/corners
 	@for bench in $(CORNER_BENCHES); do \
-	  signoff sim signoff/epicol.toml $$bench > build/corners/$$bench.log 2>&1 \
+	  signoff sim signoff/epicol.toml $$bench --out build/corners/$$bench > build/corners/$$bench.log 2>&1 \
 	    || { tail -5 build/corners/$$bench.log; exit 1; }; \
 	done
 	@{ echo "# Corner runs of $$(git rev-parse --short HEAD)"; echo; \
 	   echo "Noise is an estimate from .noise plus kT/C terms, not a periodic noise analysis."; \
 	   for bench in $(CORNER_BENCHES); do \
-	     echo; echo "## $$bench"; echo; cat build/signoff/epicol.sim.$$bench/spec/table.md; \
+	     echo; echo "## $$bench"; echo; cat build/corners/$$bench/spec/table.md; \
 	   done; } > build/corners/table.md
 	@cat build/corners/table.md
 
 mc: all
-	signoff sim signoff/epicol.toml offset --samples 30 --seed $(SEED)
+	signoff sim signoff/epicol.toml offset --samples 30 --seed $(SEED) --out build/mc
 
 crossings: all
 	@rm -rf build/crossings

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 # ============================================================================
-# caps_ratio.py  -  gain ratios of the array from group admittances
+# caps_ratio.py  -  gain ratios of the array in each gain state
 # ============================================================================
-"""Read the admittance of each bottom-plate group into sum and print the
-error of C1 over the feedback capacitance at gains 8, 4 and 1.
+"""Read the admittances into sum of the input and of the output, taken with
+the feedback sections switched as at gains 8, 4 and 1, and print the error
+of C1 over C2 against each gain.
 
-The record holds a frequency column and a re_NAME, im_NAME pair for every
-group. The worst of the three errors is printed as ratio_error_pct.
+The record holds a frequency column and a re_cK_gG, im_cK_gG pair for
+K = 1, 2 and every gain G. The worst of the three errors is printed as
+ratio_error_pct.
 """
 import argparse
 import math
@@ -17,14 +19,7 @@ import numpy as np
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
 from cds import RecordError, read_record, report  # noqa: E402
 
-GROUPS = ("cin", "ota_out", "c2b", "c2c", "c2d")
-
-# Feedback sections selected at each gain
-FEEDBACK = {
-    8: ("ota_out",),
-    4: ("ota_out", "c2b"),
-    1: ("ota_out", "c2b", "c2c", "c2d"),
-}
+GAINS = (8, 4, 1)
 
 # A group whose conductance reaches this share of its susceptance, or whose
 # capacitance moves by more than SPREAD over the record, is no capacitor.
@@ -47,26 +42,26 @@ def capacitance(frequency, real, imaginary, name):
 
 
 def capacitances(record):
+    """C1 and C2 at each gain, keyed (gain, "c1") and (gain, "c2")."""
     frequency = record.get("frequency")
     if frequency is None:
         raise RecordError("no frequency column")
     result = {}
-    for name in GROUPS:
-        for part in ("re_", "im_"):
-            if part + name not in record:
-                raise RecordError(f"no {part}{name} in the record")
-        result[name] = capacitance(frequency, record["re_" + name],
-                                   record["im_" + name], name)
+    for gain in GAINS:
+        for side in ("c1", "c2"):
+            name = f"{side}_g{gain}"
+            for part in ("re_", "im_"):
+                if part + name not in record:
+                    raise RecordError(f"no {part}{name} in the record")
+            result[gain, side] = capacitance(frequency, record["re_" + name],
+                                             record["im_" + name], name)
     return result
 
 
 def ratio_errors(caps):
     """Error of C1 / C2 against each gain, in percent, as a magnitude."""
-    errors = {}
-    for gain, sections in FEEDBACK.items():
-        feedback = sum(caps[name] for name in sections)
-        errors[gain] = abs(caps["cin"] / feedback / gain - 1.0) * 100.0
-    return errors
+    return {gain: abs(caps[gain, "c1"] / caps[gain, "c2"] / gain - 1.0) * 100.0
+            for gain in GAINS}
 
 
 def main(argv=None):
@@ -76,10 +71,9 @@ def main(argv=None):
     try:
         caps = capacitances(read_record(args.record))
         errors = ratio_errors(caps)
-        report("c1_ff", caps["cin"] * 1e15)
-        for name, label in (("ota_out", "c2a"), ("c2b", "c2b"), ("c2c", "c2c"),
-                            ("c2d", "c2d")):
-            report(f"{label}_ff", caps[name] * 1e15)
+        for gain in GAINS:
+            report(f"c1_g{gain}_ff", caps[gain, "c1"] * 1e15)
+            report(f"c2_g{gain}_ff", caps[gain, "c2"] * 1e15)
         for gain, error in errors.items():
             report(f"error_g{gain}_pct", error)
         report("ratio_error_pct", max(errors.values()))

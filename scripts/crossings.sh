@@ -7,7 +7,8 @@ set -euo pipefail
 bench=$1
 config=signoff/epicol.toml
 out=build/crossings
-sim=build/signoff/epicol.sim.$bench/spec/$bench
+runs=$out/sim.$bench
+sim=$runs/spec/$bench
 mkdir -p "$out"
 log=$out/$bench.txt
 : > "$log"
@@ -22,7 +23,7 @@ run_signoff() {
   local name=$1; shift
   echo "== $bench $name: signoff sim $config $bench $*" >> "$log"
   local text status=0
-  text=$(signoff sim "$config" "$bench" "$@" 2>&1) || status=$?
+  text=$(signoff sim "$config" "$bench" --out "$runs" "$@" 2>&1) || status=$?
   echo "$text" >> "$log"
   [ "$status" = 0 ] || echo "(signoff sim exit $status)" >> "$log"
   grep -q "^$bench " <<< "$text" || { echo "crossings: $bench $name printed no figure" | tee -a "$log"; exit 1; }
@@ -40,7 +41,7 @@ run_signoff "ff_hot_vdda_3.0"  --corner ff_hot  --at vdd=3.0
 swap_rescap() {
   local corner=$1 from=$2 to=$3 name=$4
   echo "== $bench $name: signoff sim $config $bench --corner $corner, rescap $from -> $to" >> "$log"
-  signoff sim "$config" "$bench" --corner "$corner" > /dev/null 2>&1 || true
+  signoff sim "$config" "$bench" --out "$runs" --corner "$corner" > /dev/null 2>&1 || true
   local dst=$out/$bench.$name src
   src=$( (ls -d "$sim/$corner" "$sim/${corner}_"* 2>/dev/null || true) | head -n 1)
   [ -n "$src" ] && [ -f "$src/run.sp" ] || { echo "crossings: no deck for $corner in $sim" | tee -a "$log"; exit 1; }
