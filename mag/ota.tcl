@@ -3,6 +3,10 @@
 # ============================================================================
 
 drc off
+
+# A saved ota.mag from an earlier run names subcells that were never saved,
+# and loading it leaves them unreadable in the GDS, so it is removed first.
+file delete -force ota.mag
 load ota
 
 # The first generator call in a fresh batch Magic has no box tool yet and
@@ -233,14 +237,17 @@ set n_cascode {
     {XMN4 n 12 1 out    g4  fold_r}
 }
 
-# Sinks in ABBA order about the reference copies, mirrored between rows.
+# Sinks about the reference copies. The upper row is the lower one with the
+# sides swapped, so both sides share one centroid in x and in y.
 proc sink {side index} {
     return [list XMN${side}_$index n 1.2 4 fold_[expr {$side == 1 ? "l" : "r"}] ibias vssa]
 }
-set n_sink_low [list [sink 2 5] [sink 1 5] [sink 1 6] [sink 2 6] \
-    {XMB1 n 1.2 4 vbp ibias vssa} [sink 2 7] [sink 1 7] [sink 1 8] [sink 2 8]]
-set n_sink_high [list [sink 1 1] [sink 2 1] [sink 2 2] [sink 1 2] \
-    {XMB0 n 1.2 4 ibias ibias vssa} [sink 1 3] [sink 2 3] [sink 2 4] [sink 1 4]]
+set n_sink_low [list [sink 2 1] [sink 1 1] [sink 2 2] [sink 1 2] [sink 1 3] \
+    {XMB1 n 1.2 4 vbp ibias vssa} \
+    [sink 2 3] [sink 2 4] [sink 1 4] [sink 1 5] [sink 2 5]]
+set n_sink_high [list [sink 1 6] [sink 2 6] [sink 1 7] [sink 2 7] [sink 2 8] \
+    {XMB0 n 1.2 4 ibias ibias vssa} \
+    [sink 1 8] [sink 1 9] [sink 2 9] [sink 2 10] [sink 1 10]]
 
 lassign [rows 4.0 [list $n_bias $n_loop $n_sink_low $n_sink_high $n_cascode]] n_bottom n_top n_right n_gaps
 
@@ -267,13 +274,15 @@ lassign [rows $q_base [list $pair_low $pair_high]] q_bottom q_top q_right q_gaps
 set p_tail {
     {XMT1 p 4 2 tail vbp vdda} {XMT2 p 4 2 tail vbp vdda}
     {XMT3 p 4 2 tail vbp vdda} {XMT4 p 4 2 tail vbp vdda}
+    {XMT5 p 4 2 tail vbp vdda}
     {XMB2 p 4 2 vbp  vbp vdda}
-    {XMT5 p 4 2 tail vbp vdda} {XMT6 p 4 2 tail vbp vdda}
-    {XMT7 p 4 2 tail vbp vdda} {XMT8 p 4 2 tail vbp vdda}
+    {XMT6 p 4 2 tail vbp vdda} {XMT7 p 4 2 tail vbp vdda}
+    {XMT8 p 4 2 tail vbp vdda} {XMT9 p 4 2 tail vbp vdda}
+    {XMT10 p 4 2 tail vbp vdda}
 }
 set p_top {
-    {XMP5a p 6 2 top_l mirror vdda} {XMP6a p 6 2 top_r mirror vdda}
-    {XMP6b p 6 2 top_r mirror vdda} {XMP5b p 6 2 top_l mirror vdda}
+    {XMP5a p 12 1 top_l mirror vdda} {XMP6a p 12 1 top_r mirror vdda}
+    {XMP6b p 12 1 top_r mirror vdda} {XMP5b p 12 1 top_l mirror vdda}
     {XMP3 p 10 1 mirror vcp top_l}  {XMP4 p 10 1 out vcp top_r}
 }
 set p_boost {

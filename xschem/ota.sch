@@ -31,7 +31,7 @@ C {lab_pin.sym} 780 -400 0 0 {name=lMB2_1 lab=vbp}
 C {lab_pin.sym} 820 -370 0 0 {name=lMB2_2 lab=vbp}
 C {lab_pin.sym} 820 -400 0 0 {name=lMB2_3 lab=vdda}
 T {vbp diode, the PMOS unit of tail and buffer} 860 -390 0 0 0.15 0.15 {}
-T {Tail, 8 units of MB2} 0 -260 0 0 0.3 0.3 {}
+T {Tail, 10 units of MB2} 0 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MT1 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=lMT1_0 lab=vdda}
 C {lab_pin.sym} -20 -200 0 0 {name=lMT1_1 lab=vbp}
@@ -73,6 +73,16 @@ C {lab_pin.sym} 1420 -230 0 0 {name=lMT8_0 lab=vdda}
 C {lab_pin.sym} 1380 -200 0 0 {name=lMT8_1 lab=vbp}
 C {lab_pin.sym} 1420 -170 0 0 {name=lMT8_2 lab=tail}
 C {lab_pin.sym} 1420 -200 0 0 {name=lMT8_3 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -200 0 0 {name=MT9 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 -230 0 0 {name=lMT9_0 lab=vdda}
+C {lab_pin.sym} 1580 -200 0 0 {name=lMT9_1 lab=vbp}
+C {lab_pin.sym} 1620 -170 0 0 {name=lMT9_2 lab=tail}
+C {lab_pin.sym} 1620 -200 0 0 {name=lMT9_3 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -200 0 0 {name=MT10 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 0 {name=lMT10_0 lab=vdda}
+C {lab_pin.sym} 1780 -200 0 0 {name=lMT10_1 lab=vbp}
+C {lab_pin.sym} 1820 -170 0 0 {name=lMT10_2 lab=tail}
+C {lab_pin.sym} 1820 -200 0 0 {name=lMT10_3 lab=vdda}
 T {Input pair} 0 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=48 L=1 nf=1 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=lM1_0 lab=tail}
@@ -86,13 +96,13 @@ C {lab_pin.sym} 580 0 0 0 {name=lM2_1 lab=inn}
 C {lab_pin.sym} 620 30 0 0 {name=lM2_2 lab=fold_r}
 C {lab_pin.sym} 620 0 0 0 {name=lM2_3 lab=tail}
 T {matched to M1} 660 10 0 0 0.15 0.15 {}
-T {Sinks, 8 units of MB0 on each side} 0 100 0 0 0.3 0.3 {}
+T {Sinks, 10 units of MB0 on each side} 0 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 160 0 0 {name=MN1_1 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=lMN1_1_0 lab=fold_l}
 C {lab_pin.sym} -20 160 0 0 {name=lMN1_1_1 lab=ibias}
 C {lab_pin.sym} 20 190 0 0 {name=lMN1_1_2 lab=vssa}
 C {lab_pin.sym} 20 160 0 0 {name=lMN1_1_3 lab=vssa}
-T {38 um2 per side, L=4 keeps gm near 0.65 of the pair} 60 210 0 0 0.15 0.15 {}
+T {48 um2 per side, L=4 keeps gm near 0.65 of the pair} 60 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 160 0 0 {name=MN1_2 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 130 0 0 {name=lMN1_2_0 lab=fold_l}
 C {lab_pin.sym} 180 160 0 0 {name=lMN1_2_1 lab=ibias}
@@ -128,6 +138,16 @@ C {lab_pin.sym} 1420 130 0 0 {name=lMN1_8_0 lab=fold_l}
 C {lab_pin.sym} 1380 160 0 0 {name=lMN1_8_1 lab=ibias}
 C {lab_pin.sym} 1420 190 0 0 {name=lMN1_8_2 lab=vssa}
 C {lab_pin.sym} 1420 160 0 0 {name=lMN1_8_3 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 160 0 0 {name=MN1_9 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 130 0 0 {name=lMN1_9_0 lab=fold_l}
+C {lab_pin.sym} 1580 160 0 0 {name=lMN1_9_1 lab=ibias}
+C {lab_pin.sym} 1620 190 0 0 {name=lMN1_9_2 lab=vssa}
+C {lab_pin.sym} 1620 160 0 0 {name=lMN1_9_3 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 160 0 0 {name=MN1_10 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 130 0 0 {name=lMN1_10_0 lab=fold_l}
+C {lab_pin.sym} 1780 160 0 0 {name=lMN1_10_1 lab=ibias}
+C {lab_pin.sym} 1820 190 0 0 {name=lMN1_10_2 lab=vssa}
+C {lab_pin.sym} 1820 160 0 0 {name=lMN1_10_3 lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN2_1 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=lMN2_1_0 lab=fold_r}
 C {lab_pin.sym} -20 300 0 0 {name=lMN2_1_1 lab=ibias}
@@ -168,6 +188,16 @@ C {lab_pin.sym} 1420 270 0 0 {name=lMN2_8_0 lab=fold_r}
 C {lab_pin.sym} 1380 300 0 0 {name=lMN2_8_1 lab=ibias}
 C {lab_pin.sym} 1420 330 0 0 {name=lMN2_8_2 lab=vssa}
 C {lab_pin.sym} 1420 300 0 0 {name=lMN2_8_3 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 300 0 0 {name=MN2_9 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=lMN2_9_0 lab=fold_r}
+C {lab_pin.sym} 1580 300 0 0 {name=lMN2_9_1 lab=ibias}
+C {lab_pin.sym} 1620 330 0 0 {name=lMN2_9_2 lab=vssa}
+C {lab_pin.sym} 1620 300 0 0 {name=lMN2_9_3 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 300 0 0 {name=MN2_10 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 0 {name=lMN2_10_0 lab=fold_r}
+C {lab_pin.sym} 1780 300 0 0 {name=lMN2_10_1 lab=ibias}
+C {lab_pin.sym} 1820 330 0 0 {name=lMN2_10_2 lab=vssa}
+C {lab_pin.sym} 1820 300 0 0 {name=lMN2_10_3 lab=vssa}
 T {Cascodes and load mirror} 0 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 460 0 0 {name=MN3 W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=lMN3_0 lab=mirror}
@@ -193,18 +223,28 @@ C {lab_pin.sym} 580 600 0 0 {name=lMP4_1 lab=vcp}
 C {lab_pin.sym} 620 630 0 0 {name=lMP4_2 lab=out}
 C {lab_pin.sym} 620 600 0 0 {name=lMP4_3 lab=vdda}
 T {matched to MP3} 660 610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 740 0 0 {name=MP5 W=12 L=2 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 710 0 0 {name=lMP5_0 lab=vdda}
-C {lab_pin.sym} -20 740 0 0 {name=lMP5_1 lab=mirror}
-C {lab_pin.sym} 20 770 0 0 {name=lMP5_2 lab=top_l}
-C {lab_pin.sym} 20 740 0 0 {name=lMP5_3 lab=vdda}
-T {24 um2 for offset, L=2 trades gm (offset) against the mirror pole} 60 750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 740 0 0 {name=MP6 W=12 L=2 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 710 0 0 {name=lMP6_0 lab=vdda}
-C {lab_pin.sym} 580 740 0 0 {name=lMP6_1 lab=mirror}
-C {lab_pin.sym} 620 770 0 0 {name=lMP6_2 lab=top_r}
-C {lab_pin.sym} 620 740 0 0 {name=lMP6_3 lab=vdda}
-T {matched to MP5} 660 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 740 0 0 {name=MP5a W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 710 0 0 {name=lMP5a_0 lab=vdda}
+C {lab_pin.sym} -20 740 0 0 {name=lMP5a_1 lab=mirror}
+C {lab_pin.sym} 20 770 0 0 {name=lMP5a_2 lab=top_l}
+C {lab_pin.sym} 20 740 0 0 {name=lMP5a_3 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 740 0 0 {name=MP5b W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 710 0 0 {name=lMP5b_0 lab=vdda}
+C {lab_pin.sym} 280 740 0 0 {name=lMP5b_1 lab=mirror}
+C {lab_pin.sym} 320 770 0 0 {name=lMP5b_2 lab=top_l}
+C {lab_pin.sym} 320 740 0 0 {name=lMP5b_3 lab=vdda}
+T {24 um2 a side for offset, in halves for the interdigitated row. W/L 12 lifts gm and the mirror pole with the crossing.} 60 790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 740 0 0 {name=MP6a W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 710 0 0 {name=lMP6a_0 lab=vdda}
+C {lab_pin.sym} 580 740 0 0 {name=lMP6a_1 lab=mirror}
+C {lab_pin.sym} 620 770 0 0 {name=lMP6a_2 lab=top_r}
+C {lab_pin.sym} 620 740 0 0 {name=lMP6a_3 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 740 0 0 {name=MP6b W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 710 0 0 {name=lMP6b_0 lab=vdda}
+C {lab_pin.sym} 880 740 0 0 {name=lMP6b_1 lab=mirror}
+C {lab_pin.sym} 920 770 0 0 {name=lMP6b_2 lab=top_r}
+C {lab_pin.sym} 920 740 0 0 {name=lMP6b_3 lab=vdda}
+T {matched to MP5a and MP5b} 960 750 0 0 0.15 0.15 {}
 T {Output cascode boost} 0 840 0 0 0.3 0.3 {}
 T {With out at 0.45 V the 5 V NMOS pair leaves 65 dB, so a small amplifier holds fold_r at fold_l through the gate of MN4.} 0 870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 960 0 0 {name=MAT W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
