@@ -22,6 +22,11 @@ OTA = "xcol.xota."
 SINK = "xcol.xsink."
 BUFFER = "xcol.xbuf."
 
+# The array's MIM units make no noise. Its extracted netlist ties the
+# substrate through resistors, which are the group's only devices, so the
+# schematic array has none and its term is zero.
+ARRAY = "xcol.xcaps."
+
 # Inside the column, the switches and the static clock driver are left out:
 # kT/C terms stand in for the switches, and the kit gives fully-on switches
 # negative noise. Devices outside xcol belong to the pixel and the bench.
@@ -104,7 +109,7 @@ def device_totals(spectra):
                    for other in names)]
 
 
-def group_density(spectra, prefix, part):
+def group_density(spectra, prefix, part, required=True):
     """Summed power density of a group: part is 'all', 'thermal' or 'flicker'."""
     total = np.zeros_like(spectra["frequency"])
     found = False
@@ -122,7 +127,7 @@ def group_density(spectra, prefix, part):
         if not np.all(np.isfinite(power)):
             raise NoiseError(f"{name} is not finite")
         total = total + power
-    if not found:
+    if not found and required:
         raise NoiseError(f"no device under {prefix} in the spectra")
     return total
 
@@ -146,7 +151,7 @@ def terms(phase1, phase2, info):
     for spectra in (phase1, phase2):
         for name in device_totals(spectra):
             inside = COLUMN in name
-            if inside and not any(tag in name for tag in EXCLUDED + (OTA, SINK, BUFFER)):
+            if inside and not any(tag in name for tag in EXCLUDED + (OTA, SINK, BUFFER, ARRAY)):
                 raise NoiseError(f"{name} is in no group")
     kelvin = info["temp_c"] + 273.15
     c1, c2, gain = info["c1_f"], info["c2_f"], info["gain_midband"]
@@ -160,6 +165,8 @@ def terms(phase1, phase2, info):
         "input_switch": math.sqrt(BOLTZMANN * kelvin / c1),
         "flicker": math.sqrt(integrate(f2, group_density(phase2, OTA, "flicker"), weight)) / gain,
         "buffer": math.sqrt(integrate(f2, group_density(phase2, BUFFER, "all"), weight)) / gain,
+        "array": math.sqrt(integrate(f2, group_density(phase2, ARRAY, "all", required=False),
+                                     weight)) / gain,
     }
 
 

@@ -147,6 +147,18 @@ def test_device_in_no_group_fails(tmp_path):
         result(tmp_path, plain(), phase2)
 
 
+def test_array_resistors_count_in_phase2(tmp_path):
+    phase2 = plain()
+    phase2.update(device("xcol.xcaps.rsubstrate", 1e-9))
+    found = result(tmp_path, plain(), phase2)
+    # CDS weight 2 on white power over 100 MHz, divided by the gain of 8
+    assert found["array"] == pytest.approx(1e-9 * math.sqrt(2 * 1e8) / 8, rel=1e-3)
+
+
+def test_schematic_array_has_no_term(tmp_path):
+    assert result(tmp_path, plain(), plain())["array"] == 0.0
+
+
 def test_missing_group_fails(tmp_path):
     phase2 = spectra(xcol_xota_xm1=(1e-9, 0.0))
     with pytest.raises(noise_sum.NoiseError):
@@ -185,6 +197,7 @@ def test_main_prints_every_term_and_the_total(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in lines]
     assert names == ["reset_ota_uv", "reset_switch_uv", "ota_phi2_uv", "sink_uv",
-                     "input_switch_uv", "flicker_uv", "buffer_uv", "input_uv_rms"]
+                     "input_switch_uv", "flicker_uv", "buffer_uv", "array_uv",
+                     "input_uv_rms"]
     values = [float(line.split(" = ")[1]) for line in lines]
     assert values[-1] == pytest.approx(math.sqrt(sum(v * v for v in values[:-1])), rel=1e-3)

@@ -17,6 +17,7 @@ The switches enter as kT/C terms and are left out of the spectra, as is the stat
 | input_switch | kT/C of S_in on C1 | sqrt(kT / C1) |
 | flicker | OTA 1/f noise left after CDS | flicker part of the OTA devices' noise at out in phi2, CDS weighted, over the gain |
 | buffer | the PMOS follower and its current source | all of the buffer devices' noise at out in phi2, CDS weighted, over the gain |
+| array | the resistors that the extracted array uses to tie its substrate (the MIM units make no noise, so the schematic array gives zero) | all of the array's noise at out in phi2, CDS weighted, over the gain |
 
 The CDS weight is 4 sin^2(pi f T) with T = 2.8 us, the interval between the two samples of a row.
 
