@@ -1,6 +1,6 @@
 settling - 1 V step at the buffer output into 1 pF, gain 8
 * ============================================================================
-* settling.spice  -  error at out 1 us after phi2 rises, 1 V step
+* settling.spice  -  error at out from 1 us after phi2 rises, 1 V step
 * ============================================================================
 
 .include spice/column.spice
@@ -48,8 +48,16 @@ if abs(step) < 0.5
   echo "settling: output step of $&step V, not near 1 V"
   quit 1
 end
-let error_pct = 100 * abs(v_check - v_final) / abs(step)
+
+* The largest error over the second microsecond of phi2, so a residue that
+* rings through zero at the 1 us instant still counts
+let t_end = t_check + 1u
+let residue = abs(v(out) - v_final)
+meas tran residue_max max residue from=$&t_check to=$&t_end
+let error_pct = 100 * residue_max / abs(step)
+let error_at_check_pct = 100 * abs(v_check - v_final) / abs(step)
 echo "step_v = $&step"
+echo "error_at_check_pct = $&error_at_check_pct"
 echo "error_pct = $&error_pct"
 .endc
 .end
