@@ -108,11 +108,23 @@ xflip flip_in flip_in flip_in flip_in flip_phi1e flip_phi1e_b flip_sin flip_sin_
 +     flip_selb flip_selb_b flip_selcd flip_selcd_b flip_vddl flip_vdda 0
 +     clock_driver
 
+* ----------------------------------------------------------------------------
+* Third driver, powered up with vddl absent
+* ----------------------------------------------------------------------------
+
+* vdda ramps from 0 in 1 us while vddl and every input stay at 0, as before
+* the logic supply comes up. Its own supplies give its current alone.
+vrest_vdda rest_vdda 0 pwl(0 0 1u {vdd})
+vrest_vddl rest_vddl 0 0
+xrest 0 0 0 0 rest_phi1e rest_phi1e_b rest_sin rest_sin_b rest_selb rest_selb_b
++     rest_selcd rest_selcd_b rest_vddl rest_vdda 0 clock_driver
+
 .control
 set num_threads=1
 save vdda vddl phi1e phi1e_b sin sin_b selb selb_b selcd selcd_b phi2_s
 +    i(vvdda) i(vvddl) flip_in xflip.phi1_hv_b xflip.phi2_hv_b
-+    xflip.gain1_hv_b xflip.gain0_hv_b
++    xflip.gain1_hv_b xflip.gain0_hv_b i(vrest_vdda) rest_phi1e rest_sin rest_selb
++    rest_selcd rest_phi1e_b rest_sin_b rest_selb_b rest_selcd_b
 tran 0.1n 5800n 0 0.5n
 
 let failed = 0
@@ -276,11 +288,39 @@ if flip_gain0 > flip_input
 end
 let flip_margin = half_logic*2/flip_input
 
+* ----------------------------------------------------------------------------
+* Rest without vddl
+* ----------------------------------------------------------------------------
+
+* From 2 us, once vdda is up: the average vdda current, and every gate line
+* in its rest (phases off, C2 sections shorted to sum) at the end
+let charge_rest = 0
+meas tran charge_rest integ i(vrest_vdda) from=2u to=5800n > /dev/null
+if charge_rest = 0
+  echo "error: rest charge not measured"
+  let failed = 1
+end
+let rest_ua = -1e6*charge_rest/3.8u
+let rest_wrong = 0
+let end_index = length(time) - 1
+foreach gate rest_phi1e rest_sin rest_selb rest_selcd
+  if v($gate)[end_index] > low_analog
+    let rest_wrong = rest_wrong + 1
+  end
+end
+foreach gate rest_phi1e_b rest_sin_b rest_selb_b rest_selcd_b
+  if v($gate)[end_index] < high_analog
+    let rest_wrong = rest_wrong + 1
+  end
+end
+
 echo "early_lead_ns = $&early_lead_ns"
 echo "overlap_ns = $&overlap_ns"
 echo "decode_errors = $&decode_errors"
 echo "supply_ua = $&supply_ua"
 echo "flip_margin = $&flip_margin"
+echo "rest_ua = $&rest_ua"
+echo "rest_wrong = $&rest_wrong"
 
 if failed > 0
   quit 1

@@ -185,8 +185,9 @@ table lists the seven findings.
      - A detector in the clock driver raises park while vddl is below
        about 0.8 V and pulls each shifter to its rest (phases off, C2
        sections parked), with no crowbar current
-     - supply_order bench at every corner, rows supply_order_parked,
-       supply_order_current and supply_order_first_row
+     - supply_order bench at every corner (rows supply_order_parked and
+       supply_order_first_row) and a clock driver powered up without vddl
+       in the clock driver bench (rows rest_current and rest_parked)
    * - R16
      - 10 mV at 100 kHz on vdda over ten rows at gain 8 gives 112 to
        115 uV rms row to row at the input (36 dB), where .ac in a static
