@@ -91,6 +91,8 @@ corners: all
 	done
 	@{ echo "# Corner runs of $$(git rev-parse --short HEAD)"; echo; \
 	   echo "Noise is an estimate from .noise plus kT/C terms, not a periodic noise analysis."; \
+	   echo "The OTA, switches and array are extracted, the other leaves are schematics;"; \
+	   echo "signoff marks a row 'on the schematic' while any leaf of its bench is one."; \
 	   for bench in $(CORNER_BENCHES); do \
 	     echo; echo "## $$bench"; echo; cat build/corners/$$bench/spec/table.md; \
 	   done; } > build/corners/table.md
