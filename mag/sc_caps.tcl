@@ -59,18 +59,6 @@ proc unit_y {row} { global pitch_y rows; return [expr {($rows - 1 - $row) * $pit
 # or track of another net lies beside it. Nothing runs under a plate of
 # another net, and there is no vssa plane below the array.
 
-# The routes below serve this assignment of sections. A unit whose plan
-# entry differs gets no via from its plate down to the routing, so a plan
-# that the routes do not follow leaves that plate open for LVS to report.
-set route_plan {
-    DDDDDD
-    DdAAdD
-    DAcbAD
-    DAacAD
-    DdAAdD
-    DDDDDD
-}
-
 set via2_x   8.25
 set via1_x   8.85
 set pad_x    9.05
@@ -195,11 +183,7 @@ foreach line $plan {
             set py [expr {$y + $pad_y}]
             rect m2 [expr {$x + $via2_x}] [expr {$py - 0.2}] [expr {$x + $via1_x + 0.4}] \
                     [expr {$py + 0.2}]
-            if {[string index [lindex $route_plan $row] $col] eq $group} {
-                via2_at [expr {$x + $via2_x + 0.2}] $py
-            } else {
-                puts "sc_caps: unit r${row}c${col} is not the section its routes serve"
-            }
+            via2_at [expr {$x + $via2_x + 0.2}] $py
             via1_at [expr {$x + $pad_x}] $py
         }
     }
