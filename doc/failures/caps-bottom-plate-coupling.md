@@ -80,7 +80,7 @@ Two effects of the extraction set the remaining details. A plate edge couples do
 
 Sum loaded vssa mainly through the metal4 grid lines along the rows, which face the top plates, and through the straps over the dummy top plates. The metal4 grid now runs only in the column channels and between the bottom-plate strips at the ends of the units, and the straps end just inside the dummy columns. Every active unit still sees the same strap and metal over itself and both gaps.
 
-The routes are drawn for the plan in mag/sc_caps.tcl. A unit whose plan entry differs from the section that its routes serve gets no via from its plate to the routing, so the planted fault (one C2c unit typed as C2b) leaves that plate open and LVS reports it.
+Because every route is drawn for its place in the plan, a plan letter no longer decides a unit's net. The planted layout fault is therefore a slip in the routing itself: the C2c and C2b exit tracks given each other's lane, which LVS reports as c2b shorted to c2c.
 
 ### 5.4 Result
 
