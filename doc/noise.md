@@ -23,14 +23,14 @@ The CDS weight is 4 sin^2(pi f T) with T = 2.8 us, the interval between the two 
 
 ## 3 Figures
 
-Run A: `signoff run signoff/epicol.toml` on commit c277e0b, schematic leaves. Values in uV rms, input referred at gain 8.
+Run B: `make test` (which runs `signoff run signoff/epicol.toml`) on commit 1bde174, with the OTA, the switches and the array extracted from their layout and the sink, buffer and clock driver from their schematics. Values in uV rms, input referred at gain 8.
 
-| Corner | reset_ota | reset_switch | ota_phi2 | sink | input_switch | flicker | buffer | input_uv_rms |
-|---|---|---|---|---|---|---|---|---|
-| tt | 109.6 | 68.33 | 57.61 | 46.9 | 64.42 | 21.1 | 11.65 | 164.1 |
-| ss_cold | 96.45 | 58.72 | 48.51 | 41.64 | 55.36 | 18.83 | 10.55 | 142.7 |
-| ss_hot | 116.1 | 69.84 | 62.11 | 45.35 | 65.85 | 20.76 | 12.79 | 170.9 |
-| ff_cold | 106.1 | 67.33 | 54.57 | 48.8 | 63.47 | 21.59 | 10.66 | 160.5 |
-| ff_hot | 126.4 | 80.08 | 65.29 | 51.65 | 75.5 | 23.47 | 12.93 | 189 |
+| Corner | reset_ota | reset_switch | ota_phi2 | sink | input_switch | flicker | buffer | array | input_uv_rms |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 105.9 | 66.65 | 59.16 | 46.33 | 62.84 | 22.97 | 11.64 | 0.0005 | 161.0 |
+| ss_cold | 93.87 | 57.45 | 51.24 | 41.27 | 54.17 | 20.62 | 10.55 | 0.0004 | 141.1 |
+| ss_hot | 111.7 | 68.34 | 66.04 | 44.89 | 64.43 | 22.73 | 12.79 | 0.0004 | 168.4 |
+| ff_cold | 102.3 | 65.43 | 57.05 | 48.09 | 61.69 | 23.73 | 10.64 | 0.0006 | 157.5 |
+| ff_hot | 120.1 | 77.83 | 67.42 | 50.80 | 73.38 | 25.51 | 12.91 | 0.0006 | 183.9 |
 
-The noise row (at most 220 uV rms) is met at every corner. The stretch row (at most 150 uV rms) is missed at four corners and gates nothing. reset_ota is the largest term; it is the OTA's thermal noise over its whole closed-loop band in phi1, which the capacitance at sum and ota_out limits. The lever named in the plan review (R4) for the stretch row, Cu raised towards 190 fF, has not been tried in this step; it would also load the OTA and slow settling.
+The noise row (at most 220 uV rms) is met at every corner. The stretch row (at most 150 uV rms) is missed at four corners and gates nothing. reset_ota is the largest term; it is the OTA's thermal noise over its whole closed-loop band in phi1, which the capacitance at sum and ota_out limits. The lever named in the plan review (R4) for the stretch row, Cu raised towards 190 fF, has not been tried; it would also load the OTA and slow settling. In run A, on commit c277e0b with every leaf from its schematic, the total was 142.7 to 189 uV rms.
