@@ -156,9 +156,9 @@ outside CI leave their results in build/ and are recorded here.
 | `make netlist`, `make rtl`, `make layout` | leaf netlists, the sequencer for d_cosim, the three layouts | every CI run |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc` and `--only lvs`, and `signoff extract`, on each drawn leaf | part of every `signoff run` |
 | `make sim CORNER=tt` | the ramp bench at one corner and its plot | commit 1bde174 (plot above) |
-| `make corners` | ramp, stability, start-up and noise at all five corners, table in build/corners/table.md | commit 8447649: every row met, as in run B |
-| `make mc SEED=1` | 30 mismatch samples of the offset bench from seed 1 at every corner | commit 8447649: sigma 0.460 to 0.469 mV (ss_hot), limit 1 mV |
-| `make crossings` | the shortest bench of each block at the range crossings | commit 5893d59: every row met; doc/crossings.md |
+| `make corners` | ramp, stability, start-up and noise at all five corners, table in build/corners/table.md | fresh clone of commit df792db: every row met, with the figures of run B |
+| `make mc SEED=1` | 30 mismatch samples of the offset bench from seed 1 at every corner | fresh clone of commit df792db: sigma 0.460 to 0.469 mV (ss_hot), limit 1 mV |
+| `make crossings` | the shortest bench of each block at the range crossings | fresh clone of commit df792db: every row met; doc/crossings.md |
 | `make test` | the unit tests and `signoff run` on every configuration | run B |
 
 ## 7 Tools

@@ -13,7 +13,7 @@ The five corners of the specification pair slow devices with the low supplies an
 
 signoff selects resistance and capacitance with the corner only, so the last two rows take the nearest honest way. scripts/crossings.sh runs `signoff sim` at the corner, copies the deck that signoff wrote, changes only its two rescap includes to the opposite files of the kit, runs it again in ngspice and then runs the testbench's own post script on it. Device models, temperature, supplies and netlists stay those of the corner. signoff judges the first two crossings against the rows; the figures of the last two are compared with the same limits in the tables below.
 
-The testbenches are sink_dc (sink), ota_open (OTA), gain (switches and array, in the column), clock_driver and buffer_tran (buffer). Every figure below comes from `make crossings` on commit 5893d59, with the OTA, the switches and the array extracted from their layout and the sink, buffer and clock driver simulated from their schematics.
+The testbenches are sink_dc (sink), ota_open (OTA), gain (switches and array, in the column), clock_driver and buffer_tran (buffer). Every figure below comes from `make crossings` on commit 5893d59, and a second `make crossings` on a fresh clone of commit df792db gave the same figures. In both the circuits were the same, with the OTA, the switches and the array extracted from their layout and the sink, buffer and clock driver simulated from their schematics.
 
 ## 2 Results
 
