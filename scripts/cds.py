@@ -161,7 +161,7 @@ def row_gain(row):
     step_in = row["col_reset"] - row["col_signal"]
     if abs(step_in) < 1e-3:
         raise RecordError("a row carries no input")
-    return row_gain_free(row) / step_in
+    return hold_read(row) / step_in
 
 
 def third_gain_rows(gains, allowed, tolerance=0.1):
@@ -197,7 +197,7 @@ def supply_rejection_db(record, rows, reads, gain):
     return 20.0 * math.log10(ripple / spread), spread
 
 
-def row_gain_free(row):
+def hold_read(row):
     """Output change from the hold to phi2, as the ADC reads it."""
     return row["out_signal"] - row["out_hold"]
 
@@ -244,11 +244,10 @@ def main(argv=None):
         elif args.kind == "skew":
             # The first row settles at the reset code and is not read.
             allowed = parse_allowed(args.allowed)
-            rows = cds_rows(record, len(allowed) + 1, flag="v(gain_invalid)")
             found = len(row_starts(record))
             if found != len(allowed) + 1:
                 raise RecordError(f"{found} rows in the record, {len(allowed) + 1} expected")
-            rows = rows[1:]
+            rows = cds_rows(record, found, flag="v(gain_invalid)")[1:]
             gains = [row_gain(row) for row in rows]
             for index, gain in enumerate(gains):
                 report(f"gain_row{index + 1}", gain)
@@ -264,7 +263,7 @@ def main(argv=None):
             rejection, spread = supply_rejection_db(record, rows, signals, 8)
             report("spread_uv_rms", 1e6 * spread)
             report("rejection_db", rejection)
-            reads = [row_gain_free(row) for row in rows]
+            reads = [hold_read(row) for row in rows]
             rejection, spread = supply_rejection_db(record, rows, reads, 8)
             report("hold_read_spread_uv_rms", 1e6 * spread)
             report("hold_read_rejection_db", rejection)
