@@ -20,7 +20,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN     = ota sc_switches sc_caps
 LAYOUTS   = $(DRAWN:%=build/mag/%.gds)
 
-.PHONY: all netlist rtl layout drc lvs pex sim corners mc crossings test unit signoff clean
+.PHONY: all netlist rtl layout drc lvs pex sim corners mc crossings model seq datasheet test unit signoff clean
 
 all: netlist rtl layout
 
@@ -105,6 +105,28 @@ crossings: all
 	@rm -rf build/crossings
 	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 3 -I{} scripts/crossings.sh {}
 	@cat $(CROSSING_BENCHES:%=build/crossings/%.txt) > build/crossings/all.txt
+
+# ----------------------------------------------------------------------------
+# Real-number model against the transistors at one corner
+# ----------------------------------------------------------------------------
+
+model: all
+	signoff sim signoff/epicol.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# ----------------------------------------------------------------------------
+# Sequencer bench, reset test and the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+seq: rtl
+	signoff sim signoff/epicol.toml sequencer --out build/seq/bench
+	signoff sim signoff/epicol.toml flow --out build/seq/flow
+
+# ----------------------------------------------------------------------------
+# Datasheet from the last signoff run
+# ----------------------------------------------------------------------------
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/epicol doc/datasheet.md
 
 # ----------------------------------------------------------------------------
 # Everything CI runs
