@@ -125,8 +125,10 @@ seq: rtl
 # Datasheet from the last signoff run
 # ----------------------------------------------------------------------------
 
+# With no signoff run in build/, the whole of CI is run first.
 datasheet:
-	$(PYTHON) scripts/datasheet.py build/signoff/epicol doc/datasheet.md
+	@test -f build/signoff/epicol/report.json || $(MAKE) test
+	$(PYTHON) scripts/datasheet.py build/signoff doc/datasheet.md
 
 # ----------------------------------------------------------------------------
 # Everything CI runs

@@ -59,5 +59,11 @@ let error_at_check_pct = 100 * abs(v_check - v_final) / abs(step)
 echo "step_v = $&step"
 echo "error_at_check_pct = $&error_at_check_pct"
 echo "error_pct = $&error_pct"
+
+* Record for the datasheet plot
+linearize v(phi2) v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata settling.dat v(phi2) v(out)
 .endc
 .end
