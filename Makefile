@@ -20,7 +20,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN     = ota sc_switches sc_caps
 LAYOUTS   = $(DRAWN:%=build/mag/%.gds)
 
-.PHONY: all netlist rtl layout drc lvs pex sim corners mc crossings model seq datasheet test unit signoff clean
+.PHONY: all netlist rtl layout drc lvs pex sim corners mc crossings model model_linearity model_noise seq datasheet test unit signoff clean
 
 all: netlist rtl layout
 
@@ -110,8 +110,20 @@ crossings: all
 # Real-number model against the transistors at one corner
 # ----------------------------------------------------------------------------
 
+MODEL_RUN = build/model/$(CORNER)/spec/model/$(CORNER)
+
 model: all
 	signoff sim signoff/epicol.toml model --corner $(CORNER) --out build/model/$(CORNER)
+	$(PYTHON) scripts/plot_model.py $(MODEL_RUN)/model_rows.csv build/model/model_$(CORNER).png \
+	  --title "Model against the transistors, gain 8, $(CORNER)"
+
+# Records on the model alone, with the parameters of the last make model at
+# the same CORNER
+model_linearity:
+	$(PYTHON) scripts/model_bench.py linearity $(MODEL_RUN) build/model/linearity_$(CORNER)
+
+model_noise:
+	$(PYTHON) scripts/model_bench.py noise $(MODEL_RUN) build/model/noise_$(CORNER).png
 
 # ----------------------------------------------------------------------------
 # Sequencer bench, reset test and the stock OpenROAD flow

@@ -5,8 +5,7 @@ epicol design review
 The plan of the column was reviewed before design work by reading and hand
 calculation against the specification. The faults below were found with a
 failing case each. The plan carries every fix, and each fix is covered by a
-bench, a run or a test of this project. Where the covering test is not built
-yet, the item stands in signoff/pending and the table says so.
+bench, a run or a test of this project.
 
 1 Plan review
 =============
@@ -43,7 +42,10 @@ The table lists each fault with its severity, the fix and what covers it.
      - breaks model
      - Agreement run with noise and mismatch off, parameters from a
        two-point run of the same netlist at the compared node
-     - model bench and model noise test, not built yet (signoff/pending)
+     - model bench at every corner (row model), which takes gain, offset,
+       shift, time constant and noise from transistor runs of the same
+       corner with noise and mismatch off, and the model noise test in
+       tests/test_model.py
    * - R4
      - The 1:6 sink mirror passes its reference noise with a gain of 6, and
        with the OTA terms recomputed the total reaches 218 uV at ff_hot.
@@ -79,16 +81,19 @@ The table lists each fault with its severity, the fix and what covers it.
      - breaks function
      - Flip margin of 1.5 at that pair, kept as a row if it fails
      - clock driver bench at that crossing, in CI (row
-       flip_margin_crossing); the crossing runs of the other blocks are
-       not run yet (signoff/pending)
+       flip_margin_crossing); the other blocks at the crossings by
+       `make crossings` (doc/crossings.md)
    * - R9
      - An asynchronous gain change from 01 to 10 with skewed bits latches 00,
        a gain-1 row with gain_invalid low.
      - breaks function
      - Two-flop synchroniser, a code latched only when stable for two cycles
+       (seven since R11 and the short-11 case in
+       doc/failures/gain-pin-short-eleven.md)
      - gain_skew bench in the column (rows gain_skew and
-       gain_skew_invalid at tt); the sequencer's own bench with skews of
-       one to six cycles is not built yet (signoff/pending)
+       gain_skew_invalid at tt), and the sequencer bench in verif/ with
+       skews of one to four and six cycles at every cycle of a row (row
+       sequencer_bench)
 
 2 Second review
 ===============
@@ -114,8 +119,8 @@ A second reading of the plan found one more case, entered below.
        sc_caps, with DRC, LVS and extraction. Once drawn, the noise,
        settling and model benches load the extracted leaves through the
        layout keys of signoff/epicol.toml.
-     - the three configurations, listed in signoff/pending until the
-       blocks are drawn
+     - the three configurations signoff/epicol_ota.toml,
+       epicol_sc_switches.toml and epicol_sc_caps.toml
 
 3 Layout, model and sequencer plan
 ==================================
@@ -147,11 +152,13 @@ table lists the seven findings.
        rises, near cycle 76, latches 00, and the next row runs at gain 1; a
        two-cycle 11 raises gain_invalid for a row.
      - breaks function
-     - A code is latched only after gain_sync has held it for six cycles;
-       the gain pins may be skewed by up to four cycles (200 ns)
+     - A code is latched only after gain_sync has held it for seven
+       cycles (six at first, which let an 11 of 5.6 cycles on the
+       asynchronous pins through); the gain pins may be skewed by up to
+       four cycles (200 ns)
      - gain_skew bench in the column at tt, rows gain_skew and
-       gain_skew_invalid; the sequencer bench is not built yet
-       (signoff/pending)
+       gain_skew_invalid, the sequencer bench (row sequencer_bench), and
+       the planted fault sequencer_latch_first_flop
    * - R12
      - A model fed the nominal ramp misses by 170 to 219 mV, because the
        pixel's conversion gain moves the top step from 104 to 153 mV, and
@@ -159,7 +166,9 @@ table lists the seven findings.
      - breaks model
      - The model reads each row's measured col levels and is compared at
        sample_sig only
-     - model bench, not built yet (signoff/pending)
+     - model bench (row model), which reads col at the fall of phi1 and at
+       sample_sig in the extracted column's ramp and compares out at the
+       sample_sig instants only
    * - R13
      - An array row against 8, 2 and 1 measures a + b + c, which no code
        selects, and a C2c unit wired into C2b still reads 8, 2 and 1.

@@ -99,9 +99,10 @@ module sequencer (
     // ------------------------------------------------------------------------
 
     // A code is taken only after gain_sync has held it for STABLE_CYCLES
-    // cycles, so the two bits of a change may be skewed by up to four
-    // cycles without a third code, or a passing 11, being latched.
-    localparam int STABLE_CYCLES = 6;
+    // cycles. The pins are asynchronous, so a code on them for a little
+    // under six cycles can still be sampled on six edges; seven samples keep
+    // such a code, and the middle code of a skew of up to four cycles, out.
+    localparam int STABLE_CYCLES = 7;
 
     logic [1:0] gain_meta;
     logic [1:0] gain_sync;

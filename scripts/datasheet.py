@@ -584,13 +584,22 @@ def write(args):
 
     add("## 7 Gain pins")
     add("")
+    stable = timing["STABLE_CYCLES"]
     add(f"gain_in[1:0] is asynchronous and passes through two flops. A code is latched at "
         f"the start of a row only after the synchronised code has been unchanged for "
-        f"{timing['STABLE_CYCLES']} cycles, else the old code is kept. The two bits of a "
-        f"change must therefore be skewed by at most 4 cycles (200 ns). A skewed change "
-        f"then reads the old or the new gain, never a third, and an 11 on the pins for "
-        f"fewer than {timing['STABLE_CYCLES']} cycles never raises gain_invalid. A code "
-        f"held for a whole row takes effect at the next row start.")
+        f"{stable} cycles, else the old code is kept. Because the pins are sampled, a code "
+        f"on them for {stable - 1} cycles or more may be taken, and one for fewer is never "
+        f"taken. The two bits of a change must be skewed by at most 4 cycles (200 ns). A "
+        f"skewed change then reads the old or the new gain, never a third, and an 11 on the "
+        f"pins for fewer than {stable - 1} cycles never raises gain_invalid. A change made "
+        f"late in a row is taken one row later.")
+    add("")
+    add("| Pin change | Rows that may follow |")
+    add("|---|---|")
+    add("| both bits together, or skewed by up to 4 cycles | old code, then new code |")
+    add(f"| bits skewed by {stable - 1} cycles or more | old, middle or new code |")
+    add(f"| 11 for fewer than {stable - 1} cycles | old code, gain_invalid low |")
+    add("| 11 held over a row start | gain 8 with gain_invalid high |")
     add("")
 
     add("## 8 Model")

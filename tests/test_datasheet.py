@@ -82,7 +82,7 @@ def test_status_and_limit_words():
 def test_row_timing_from_the_rtl():
     timing = datasheet.row_timing(ROOT / "rtl" / "sequencer.sv")
     assert timing["PHI1_END"] == 20 and timing["PHI2_BEGIN"] == 36
-    assert timing["SAMPLE_SIG_AT"] == 76 and timing["STABLE_CYCLES"] == 6
+    assert timing["SAMPLE_SIG_AT"] == 76 and timing["STABLE_CYCLES"] == 7
 
 
 def test_row_timing_with_a_missing_event_fails(tmp_path):
