@@ -90,3 +90,19 @@ def test_row_timing_with_a_missing_event_fails(tmp_path):
     path.write_text("localparam int ROW_LAST = 79;\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.row_timing(path)
+
+
+def test_figures_read_from_a_log(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("noise: header\nsink_uv = 46.33\ninput_uv_rms = 1.61e2\n")
+    assert datasheet.read_figures(log, ["sink_uv", "input_uv_rms"]) == {
+        "sink_uv": 46.33, "input_uv_rms": 161.0}
+
+
+def test_figures_missing_or_garbled_fail(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("sink_uv = high\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_figures(log, ["sink_uv"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_figures(tmp_path / "none.log", ["sink_uv"])

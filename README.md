@@ -37,31 +37,36 @@ The column is built from six xschem leaves, joined in spice/column.spice.
 
 gain_in[1:0] is asynchronous to the sequencer clock and passes through two
 flops. A code is latched at the start of a row only after the synchronised
-code has been unchanged for six cycles, else the old code is kept, so the
-two bits of a change may be skewed by at most 4 cycles (200 ns) at 20 MHz.
-A skewed change then reads the old or the new gain, never a third, and an 11
-on the pins for fewer than six cycles never raises gain_invalid. The
-gain_skew bench makes such a change in the column (design review R11).
+code has been unchanged for seven cycles, else the old code is kept. The two
+bits of a change may be skewed by at most 4 cycles (200 ns) at 20 MHz. A
+skewed change then reads the old or the new gain, never a third, and an 11
+on the pins for fewer than six cycles never raises gain_invalid. Because the
+pins are sampled, a code held for a little under six cycles can be seen on
+six clock edges, which is why the count is seven
+(doc/failures/gain-pin-short-eleven.md). The gain_skew bench makes a skewed
+change in the column, and the sequencer bench makes every such change at
+every cycle of a row (design review R9 and R11).
 
 ## 3 Results
 
-Every figure below comes from one run, called run B here: `make test` on
-commit 1bde174, which runs `signoff run` on each configuration in signoff/
-at the five corners of the specification: tt (3.3 V, 27 C), ss_cold
-(3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -20 C) and ff_hot
-(3.6 V, 85 C). The OTA, the switches and the capacitor array are simulated
-from the netlists that Magic extracts from their layout (parasitics "c");
-the sink, the buffer and the clock driver from their xschem schematics.
-signoff marks such a row "on the schematic" because some of its leaves
-are. The worst column gives the worst value over the corners that the row
-names, and the corner where it falls.
+Every figure below comes from one run, called run C here: `.ci/run` on a
+clean clone of commit 1d6e25c with an empty HOME, which runs `signoff run`
+on each configuration in signoff/ at the five corners of the
+specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V,
+85 C), ff_cold (3.6 V, -20 C) and ff_hot (3.6 V, 85 C). The OTA, the
+switches and the capacitor array are simulated from the netlists that Magic
+extracts from their layout (parasitics "c"); the sink, the buffer and the
+clock driver from their xschem schematics. signoff marks such a row "on the
+schematic" because some of its leaves are. The worst column gives the worst
+value over the corners that the row names, and the corner where it falls.
+doc/datasheet.md was written by scripts/datasheet.py from the records of
+the same run, and lists every row.
 
-signoff/epicol.toml ended SIGNOFF OPEN: every row that is built is met, and
-only the rows of the model, the sequencer bench and the flow, which are not
-built yet, stand in signoff/pending. The table lists the rows of the
-specification.
+All four configurations ended SIGNOFF PASS. signoff/pending then held only
+the project's own row for the datasheet, which the same run wrote, and it is
+now empty. The table lists the rows of the specification.
 
-| Row | Limit | Worst, run B | Corner | Range over corners |
+| Row | Limit | Worst, run C | Corner | Range over corners |
 |---|---|---|---|---|
 | function_tt: ramp steps read at gains 1, 4 and 8 | at least 27 | 27 | tt | tt only |
 | function: 9-step ramp at gain 8 | at least 9 | 9 | all | 9 at every corner |
@@ -75,14 +80,38 @@ specification.
 | startup: bias and OTA after vdda ramps up | at most 10 us | 1.49 us | ss_hot | 0.97 to 1.49 us |
 | current: one column, averaged over a row | at most 60 uA | 41.7 uA | tt | tt only |
 | psrr (stretch, gates nothing): at 100 kHz, input referred | at least 40 dB | 38.4 dB, missed | ff_cold | 38.4 to 40.5 dB |
-| model, sequencer_bench, sequencer_reset, flow_* | see the specification | not built yet | | listed in signoff/pending |
+| model: model against the extracted column, gain-8 ramp at out | at most 2 mV | 0.372 mV | ss_hot | 0.082 to 0.372 mV |
+| sequencer_bench: failures of the sequencer bench | at most 0 | 0 | logic | one run |
+| sequencer_reset: outputs unknown after reset | at most 0 | 0 | logic | one run |
+| flow_violations: routing and DRC violations | at most 0 | 0 | flow | one run |
+| flow_slack_slow: worst slack, slow corner, 5 % derate | at least 0 ns | 0.678 ns | flow | one run |
+| flow_slack_fast: worst slack, fast corner, 5 % derate | at least 0 ns | 0.189 ns | flow | one run |
+
+Four planted faults, each a patch in tests/faults/ that signoff applies to a
+copy, were caught in run C. The table names each with the row that caught
+it.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| sink_short_mirror | the six output units of the sink mirror at L = 1.8 um in place of 18 um | current |
+| buffer_source_wrong_unit | the buffer's ten source units at L = 4 um in place of the 2 um of the OTA unit they mirror; the follower runs at about 4 uA and its time constant doubles (14.2 ns at tt) | buffer_tau |
+| sc_caps_unit_wrong_section | the exit lanes of C2b and C2c swapped in mag/sc_caps.tcl | LVS of signoff/epicol_sc_caps.toml |
+| sequencer_latch_first_flop | the gain latch takes the first synchroniser flop in place of the second | sequencer_bench |
+
+The buffer fault moves figures of the model. The model bench at tt, run by
+`signoff sim signoff/epicol.toml model --corner tt` on a copy of the
+project with the patch applied (circuits and benches as in commit 1d6e25c),
+took a SHIFT of 1043.7 mV where run C took 1096.5 mV,
+a TAU_NS of 85.6 ns where run C took 103.9 ns, and a GAIN_8 of 7.935 where
+run C took 7.917; the model still followed the patched column within
+0.12 mV, because it takes its parameters from the same netlist.
 
 The three drawn leaves each have a configuration of kind analog, which
 requires zero DRC errors in the kit's KLayout deck and in Magic's full
 rules, an LVS match and the extraction, and judges one row on the
-extracted block alone. All three ended SIGNOFF PASS in run B.
+extracted block alone. All three ended SIGNOFF PASS in run C.
 
-| Block | Row | Limit | Worst, run B (extracted) | Corner | Area |
+| Block | Row | Limit | Worst, run C (extracted) | Corner | Area |
 |---|---|---|---|---|---|
 | ota | phase margin in the gain-1 hold | at least 60 deg | 63.64 deg | ff_cold | 20673 um2 |
 | sc_switches | input-referred pedestal of S_rst and its dummy, sigma of 30 samples | at most 1 mV | 0.0235 mV | ff_hot | 1052 um2 |
@@ -92,7 +121,7 @@ signoff/epicol.toml also holds rows of this project. They judge the block
 budgets of the plan (OTA gain and unity-gain frequency, follower time
 constant, sink floor and filter), the clock driver (early lead, phase
 overlap, gain decode, flip margin, and its rest when vdda comes up without
-vddl), the gain pins and the supply order. All were met in run B; the
+vddl), the gain pins and the supply order. All were met in run C; the
 closest are the OTA's unity-gain frequency (27.3 MHz at ss_hot against
 25 MHz) and the early lead (19.3 ns at ff_cold against 10 ns).
 
@@ -107,21 +136,55 @@ worse (16.7 dB at ff_hot), because the charge that S_in leaves on C1 when it
 opens moves with vdda (doc/failures/psrr-from-ac.md). Neither psrr figure
 gates anything.
 
-![9-step ramp at gain 8, tt, extracted core](doc/ramp_tt.png)
+![9-step ramp at gain 8, tt, extracted core](doc/datasheet/ramp_tt.png)
 
-The plot is `make sim CORNER=tt` on commit 1bde174 (OTA, switches and array
-extracted): the column line col, the OTA output ota_out and the buffer
-output out over the ten rows of the ramp bench. scripts/plot_ramp.py wrote
-it; it is a copy of build/sim/ramp_tt.png.
+The plot is the ramp bench of run C at tt (OTA, switches and array
+extracted): the OTA output ota_out and the buffer output out over the ten
+rows of the ramp bench. scripts/datasheet.py drew it from the run's record.
 
-## 4 Layout
+## 4 Model, sequencer and flow
+
+model/column.sv is a real-number SystemVerilog model of the column at out.
+Each row it holds the reset level when phi1e falls, applies gain, offset
+and buffer shift in phi2, settles with one time constant, and adds kT/C
+noise from a seeded normal draw that can be turned off. The model bench
+(scripts/model_bench.py, a command bench in signoff/epicol.toml) takes
+every parameter at each corner from transistor runs of that corner on the
+netlists that signoff supplies: two CDS rows at each gain at out for the
+gains, offset and shift, a 1 V step for the time constant, the noise
+bench's total, and the early lead. It then runs the extracted column's
+9-step ramp, writes each row's measured col levels, feeds them to the model
+in Icarus with noise off (design review R12), and compares out at the
+sample_sig instants. No parameter is typed in or kept between runs. The
+transient decks of the model bench run at reltol 1e-4, because at the
+default 1e-3 two decks with the same input settle about 1.3 mV apart at
+out. tests/test_model.py checks that the model's noise over 2,000 seeded
+rows matches the figure that it was given, and that noise off gives no
+spread.
+
+verif/sequencer_tb.sv is a self-checking bench around rtl/sequencer.sv and
+the model, with its nominal parameters and noise off. It runs rows back to
+back at every gain, changes the gain bits at every cycle of a row, together
+and skewed by one to four and by six cycles in both orders, holds 11 for a
+row and passes it for under six cycles, and releases start mid-row, and it
+checks the phase order and the phi1e lead as the model sees them.
+verif/reset_tb.sv holds rst_n low with the inputs unknown and counts the
+outputs that are X or Z after reset. verif/run.sh runs both.
+
+flow/ holds the stock OpenROAD flow's configuration for sky130hd, with its
+slow and fast Liberty, a 20 MHz SDC with a 5 % derate, and flow/run.sh,
+which runs the flow and prints its violations and the slack at each corner
+from the flow's own reports. doc/flow.md gives the settings and the figures
+of run C.
+
+## 5 Layout
 
 The OTA, the switches and the capacitor array are drawn by one Magic Tcl
 script each (mag/ota.tcl, mag/sc_switches.tcl, mag/sc_caps.tcl), which
 places the kit's own devices and draws every wire at fixed coordinates.
 `make layout` runs them in batch Magic into build/mag/, and no layout file
-is committed. The plots below are scripts/plot_layout.py on build/mag/*.gds
-of commit 1bde174.
+is committed. The plots below are scripts/plot_layout.py on the layouts
+that run C signed off.
 
 | Block | Floor plan |
 |---|---|
@@ -129,14 +192,15 @@ of commit 1bde174.
 | sc_switches | S_rst and its half-size dummy side by side at sum; each transmission gate with its NMOS and PMOS side by side; ota_out kept apart from sum and the C2 section nets by supply rails |
 | sc_caps | C1 (8 units) and C2 (1 + 1 + 2 + 4) on one common-centroid 6 x 6 grid with a dummy ring; top plates on sum; bottom-plate routes short and shielded, none under another net's plate; Cload apart |
 
-![OTA layout](doc/layout_ota.png)
-![Switch layout](doc/layout_sc_switches.png)
-![Capacitor array layout](doc/layout_sc_caps.png)
+![OTA layout](doc/datasheet/layout_ota.png)
+![Switch layout](doc/datasheet/layout_sc_switches.png)
+![Capacitor array layout](doc/datasheet/layout_sc_caps.png)
 
 The top level (spice/column.spice) is not drawn: the wires between the
-leaves are estimated loads.
+leaves are estimated loads. The sequencer is placed and routed by the
+stock flow (doc/flow_sequencer.png).
 
-## 5 Set-up
+## 6 Set-up
 
 Two commands do the whole set-up. The first reads the 9-step ramp at typical
 and leaves build/sim/ramp_tt.png. The second runs everything that CI runs.
@@ -146,7 +210,7 @@ make sim CORNER=tt
 make test
 ```
 
-## 6 Make targets
+## 7 Make targets
 
 The targets below are listed with the runs they were last made with. Those
 outside CI leave their results in build/ and are recorded here.
@@ -155,13 +219,18 @@ outside CI leave their results in build/ and are recorded here.
 |---|---|---|
 | `make netlist`, `make rtl`, `make layout` | leaf netlists, the sequencer for d_cosim, the three layouts | every CI run |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc` and `--only lvs`, and `signoff extract`, on each drawn leaf | part of every `signoff run` |
-| `make sim CORNER=tt` | the ramp bench at one corner and its plot | commit 1bde174 (plot above) |
-| `make corners` | ramp, stability, start-up and noise at all five corners, table in build/corners/table.md | fresh clone of commit df792db: every row met, with the figures of run B |
+| `make sim CORNER=tt` | the ramp bench at one corner and its plot | commit 1bde174 |
+| `make corners` | ramp, stability, start-up and noise at all five corners, table in build/corners/table.md | fresh clone of commit df792db: every row met, with the figures of run C |
 | `make mc SEED=1` | 30 mismatch samples of the offset bench from seed 1 at every corner | fresh clone of commit df792db: sigma 0.460 to 0.469 mV (ss_hot), limit 1 mV |
 | `make crossings` | the shortest bench of each block at the range crossings | fresh clone of commit df792db: every row met; doc/crossings.md |
-| `make test` | the unit tests and `signoff run` on every configuration | run B |
+| `make model CORNER=tt` | the model bench at one corner, and the model against the transistors in build/model/model_tt.png | clone of run C: 0.082 mV at tt, 68 s |
+| `make model_linearity CORNER=tt` | a 1,000-level sweep at gain 8 on the model, with the parameters of the last `make model` at that corner | clone of run C: INL 5.0e-8 % over 126.3 mV at the input, 11 s; the model is linear by its equations, so this checks the sweep, not the column |
+| `make model_noise CORNER=tt` | 10,000 rows of the model with noise on, histogram in build/model/noise_tt.png | clone of run C: 160.58 uV rms against the 161 uV it was given (ratio 0.997), 105 s |
+| `make seq` | the sequencer bench and reset test, then the stock flow | clone of run C: failures 0, unknown outputs 0, violations 0, slack 0.678 ns slow and 0.189 ns fast, 174 s |
+| `make datasheet` | doc/datasheet.md and its plots in doc/datasheet/ from the last signoff run, which it runs first if there is none | run C (the committed datasheet) |
+| `make test` | the unit tests and `signoff run` on every configuration | run C |
 
-## 7 Tools
+## 8 Tools
 
 The project needs these tools on the PATH, with the SKY130 PDK in $PDK_ROOT:
 
@@ -169,9 +238,11 @@ The project needs these tools on the PATH, with the SKY130 PDK in $PDK_ROOT:
 |---|---|
 | ngspice 45 with d_cosim | every bench |
 | xschem | leaf netlists (`make netlist`) |
-| Icarus Verilog 13 | the sequencer inside the benches (`make rtl`) |
+| Icarus Verilog 13 | the sequencer inside the benches (`make rtl`), the model and the sequencer bench |
+| Yosys and OpenROAD-flow-scripts in $FLOW_HOME | the stock flow of the sequencer (`make seq`) |
 | Magic, Netgen, KLayout | layout (`make layout`), and DRC, LVS and extraction through signoff |
 | Python 3 with NumPy, matplotlib and pytest | measurement scripts, plots and their tests |
+| $PYTHON_EXE with the klayout module | layout views (scripts/plot_layout.py) |
 | signoff | sign-off of every configuration in signoff/ |
 
 `signoff run signoff/epicol.toml` judges the column against the locked

@@ -18,8 +18,8 @@ settings below.
 | Slow corner | sky130_fd_sc_hd__ss_100C_1v60 |
 | Fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
 | Derate | 0.95 early, 1.05 late, on cell and net delays |
-| Core utilisation | 30 % set, 38.4 % after repair (1311 um2 of cells) |
-| Die | 68.4 x 68.4 um, core 59.8 x 57.1 um (21 rows) |
+| Core utilisation | 30 % set, 38.0 % after repair (1401 um2 of cells) |
+| Die | 69.8 x 69.8 um, core 61.6 x 59.8 um (22 rows) |
 | Placement density | 0.55 |
 | Repair margins | 0.1 ns for setup and hold |
 | Cores | NUM_CORES = 2 |
@@ -61,26 +61,23 @@ against the clock. Its bound keeps the reset tree within half a period.
 
 ## 3 Results
 
-The figures below come from one run of `signoff sim signoff/epicol.toml flow
---out build/h_flow/signoff`, made from the working tree on top of commit
-ca24fea, before flow/ was committed. The run took 68 s, and all three rows
-were met. The table gives each figure and the parts it is made of.
+The figures below come from the flow bench of one run: `.ci/run` on a clean
+clone of commit 1d6e25c, which ran `signoff run signoff/epicol.toml` with
+every other bench. All three rows were met. The table gives each figure and
+the parts it is made of.
 
 | Figure | Limit | Value | Made of |
 |---|---|---|---|
 | violations | at most 0 | 0 | detailed router DRC 0, antenna pins 0, KLayout DRC markers 0 |
-| slack_slow_ns | at least 0 | 0.564 ns | setup 9.396 ns, hold 0.564 ns |
-| slack_fast_ns | at least 0 | 0.167 ns | setup 9.812 ns, hold 0.167 ns |
+| slack_slow_ns | at least 0 | 0.678 ns | setup 9.390 ns, hold 0.678 ns |
+| slack_fast_ns | at least 0 | 0.189 ns | setup 9.809 ns, hold 0.189 ns |
 
 The worst setup slack at each corner is the 10 ns bound on gain_in. The
-worst setup of the paths on clk is the output sel, 28.01 ns at the slow
-corner. The worst hold is at the register of sel, 0.56 ns at the slow corner
-and 0.17 ns at the fast corner, from start. The detailed router ended clean
-after four iterations. The block holds 155 cells: 24 registers, 3 clock
-buffers and a clock inverter, 16 buffers at the ports and from repair, 46
-tap cells and 65 logic gates. Yosys merges the registers of sel and busy,
-which take the same value in every cycle, so both outputs come from one
-register through their own buffers.
+block holds 161 cells: 24 registers, 3 clock buffers and a clock inverter,
+16 buffers at the ports and from repair, 48 tap cells and 69 logic gates and
+inverters. Yosys merges the registers of sel and busy, which take the same
+value in every cycle, so both outputs come from one register through their
+own buffers.
 
 ## 4 Layout
 
@@ -89,7 +86,7 @@ with the kit's KLayout layer colours:
 
 ```
 $PYTHON_EXE scripts/plot_layout.py \
-    build/h_flow/signoff/spec/flow/tt/orfs/results/sky130hd/sequencer/base/6_final.gds \
+    build/signoff/epicol/spec/flow/tt/orfs/results/sky130hd/sequencer/base/6_final.gds \
     doc/flow_sequencer.png --width 600
 ```
 
@@ -101,7 +98,7 @@ The make target `seq` runs the flow after the sequencer bench. While
 working, the flow runs alone with
 
 ```
-SIGNOFF_DIR=$PWD/build/h_flow/run sh flow/run.sh
+SIGNOFF_DIR=$PWD/build/flow sh flow/run.sh
 ```
 
 Everything is written under $SIGNOFF_DIR: the flow's WORK_HOME (orfs/), its
