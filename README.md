@@ -64,7 +64,11 @@ the same run, and lists every row.
 
 All four configurations ended SIGNOFF PASS. signoff/pending then held only
 the project's own row for the datasheet, which the same run wrote, and it is
-now empty. The table lists the rows of the specification.
+now empty. On a clean clone of commit 733c177, .ci/run passed again in
+7 min 45 s with the same figures, and `signoff run signoff/epicol.toml
+--release` in that clone then ended with the line `SIGNOFF PASS epicol: 3
+passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+The table lists the rows of the specification.
 
 | Row | Limit | Worst, run C | Corner | Range over corners |
 |---|---|---|---|---|
