@@ -27,6 +27,7 @@ set row1 {
     MNsc   n 1    ota_out c2c     selcd   auto
     MPsb   p 2    ota_out c2b     selb_b  auto
     MNsb   n 1    ota_out c2b     selb    auto
+    MPcl   p 0.42 ota_out sum     sum     auto
 }
 set row2 {
     MNrstd n 0.42 sum     sum     phi1e_b MNrst
@@ -34,6 +35,9 @@ set row2 {
     MNzc   n 0.42 c2c     sum     selcd_b MPsc
     MNzb   n 0.42 c2b     sum     selb_b  MPsb
 }
+# Gate length where it is not 0.5 um
+array set length {MPcl 4}
+
 set row3 {
     MPin   p 6    col     cin     sin_b   4.8
     MNin   n 3    col     cin     sin     auto
@@ -190,10 +194,11 @@ foreach row {1 2 3} {
         set cx [expr {$x0 + $diff_dx($type) + $w / 2.0}]
         set centre($name) $cx
 
+        set l [expr {[info exists length($name)] ? $length($name) : 0.5}]
         box [um $x0] [um $y0] [um $x0] [um $y0]
         set device [expr {$type eq "n" ? "nfet" : "pfet"}]
         magic::gencell sky130::sky130_fd_pr__${device}_g5v0d10v5 $name \
-            w $w l 0.5 nf 1 topc 0 botc 1 viagl 0 viagt 100 \
+            w $w l $l nf 1 topc 0 botc 1 viagl 0 viagt 100 \
             diffcov 20 viasrc 10 viadrn 10
         select cell $name
         rotate 90
@@ -211,7 +216,9 @@ foreach row {1 2 3} {
         select clear
 
         # Diffusions out to their tracks, north and south
-        foreach net [list $north $south] pad [list $pad_north $pad_south] {
+        # A longer gate moves the north pad up by the extra length.
+        set pad_top [expr {$pad_north + $l - 0.5}]
+        foreach net [list $north $south] pad [list $pad_top $pad_south] {
             set track [track_of $row $net]
             set ty $track_y($track)
             strip $cx [expr {$y0 + $pad}] $ty
@@ -219,7 +226,7 @@ foreach row {1 2 3} {
             extend $track $cx
         }
         if {$north eq $south} {
-            strip $cx [expr {$y0 + $pad_south}] [expr {$y0 + $pad_north}]
+            strip $cx [expr {$y0 + $pad_south}] [expr {$y0 + $pad_top}]
         }
 
         # Gate up to its track
@@ -234,7 +241,7 @@ foreach row {1 2 3} {
         set tx [expr {$x0 + $w + $tie_dx($type)}]
         set track $tie_rail($row,$type)
         set ty $track_y($track)
-        strip $tx [expr {$y0 + ($ty > $y0 ? $tie_lo : $tie_hi)}] $ty
+        strip $tx [expr {$y0 + ($ty > $y0 ? $tie_lo : $tie_hi + $l - 0.5)}] $ty
         via1_at $tx $ty
         extend $track $tx
 

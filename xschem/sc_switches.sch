@@ -48,6 +48,13 @@ C {lab_pin.sym} 380 -300 0 0 {name=lMNrstd_1 lab=phi1e_b}
 C {lab_pin.sym} 420 -270 0 0 {name=lMNrstd_2 lab=sum}
 C {lab_pin.sym} 420 -300 0 0 {name=lMNrstd_3 lab=vssa}
 T {half-size dummy takes back the sum-side charge} 460 -290 0 0 0.15 0.15 {}
+T {Clamp} 800 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -400 0 0 {name=MPcl W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 0 {name=lMPcl_0 lab=sum}
+C {lab_pin.sym} 780 -400 0 0 {name=lMPcl_1 lab=sum}
+C {lab_pin.sym} 820 -370 0 0 {name=lMPcl_2 lab=ota_out}
+C {lab_pin.sym} 820 -400 0 0 {name=lMPcl_3 lab=vdda}
+T {ota_out to sum above about 1.9 V: body on vdda lifts the threshold, L=4 keeps the leak at 1.0 V to tens of pA} 860 -390 0 0 0.15 0.15 {}
 T {C2b section} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=MNsb W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=lMNsb_0 lab=c2b}
