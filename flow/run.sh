@@ -25,12 +25,22 @@ export XDG_RUNTIME_DIR="$session/runtime"
 export TMPDIR="$session/tmp"
 cd "$work"
 
-# Flow and KLayout DRC
-if ! make -f "$FLOW_HOME/Makefile" \
-        DESIGN_CONFIG="$root/flow/config.mk" \
-        WORK_HOME="$work" \
-        NUM_CORES=2 \
-        finish drc > "$log" 2>&1; then
+# Synthesis, bounded
+# Yosys and its yosys-abc have once waited on each other forever after ABC
+# had written its result. Synthesis normally takes about 10 s, so a hang is
+# cut at 300 s and the step is run once more from a clean state.
+set -- -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+       WORK_HOME="$work" NUM_CORES=2
+if ! sh "$root/flow/bounded.sh" synthesis 300 \
+        make "$@" clean_synth synth > "$log" 2>&1; then
+    tail -n 40 "$log" >&2
+    echo "run.sh: synthesis failed, log in $log" >&2
+    exit 1
+fi
+grep '^bounded.sh:' "$log" >&2 || true
+
+# Rest of the flow and KLayout DRC
+if ! make "$@" finish drc >> "$log" 2>&1; then
     tail -n 40 "$log" >&2
     echo "run.sh: the flow failed, log in $log" >&2
     exit 1

@@ -101,6 +101,15 @@ working, the flow runs alone with
 SIGNOFF_DIR=$PWD/build/flow sh flow/run.sh
 ```
 
+Synthesis runs first as a step of its own (the flow's clean_synth and synth
+targets) through flow/bounded.sh, under a limit of 300 s where it normally
+takes about 10 s. A step that reaches the limit is ended with its whole
+process group, yosys-abc included, and run once more; the script then
+prints `bounded.sh: synthesis hung after 300 s, retrying once` on its error
+output, which signoff keeps in the bench's log. A second hang fails the
+bench. A synthesis that fails by itself is not retried. The rest of the
+flow then runs as before (doc/failures/flow-synthesis-hang.md).
+
 Everything is written under $SIGNOFF_DIR: the flow's WORK_HOME (orfs/), its
 log (flow.log), and the state, runtime and temporary folders of Yosys and
 the flow's GUI. The script fails when the flow fails, and
