@@ -77,7 +77,8 @@ pex: layout netlist
 
 sim: all
 	signoff sim signoff/epicol.toml ramp --corner $(CORNER)
-	$(PYTHON) scripts/plot_ramp.py $(SIM_DIR)/ramp.dat build/sim/ramp_$(CORNER).png
+	$(PYTHON) scripts/plot_ramp.py $(SIM_DIR)/ramp.dat build/sim/ramp_$(CORNER).png \
+	  --title "9-step ramp at gain 8, $(CORNER), $(DRAWN) extracted"
 
 # ----------------------------------------------------------------------------
 # Corner table, mismatch and crossings (outside CI)

@@ -205,3 +205,95 @@ table lists the seven findings.
      - The psrr bench runs eleven rows with the ripple on vdda and a clean
        pixel supply, and reads the row-to-row spread of the phi2 level
      - psrr bench (stretch row psrr)
+
+4 Comparator plan and robustness of the column
+==============================================
+
+The plan's sections for the remaining leaves and the single-slope
+comparator were read against the landed figures, and the landed column was
+run against cases outside its benches. The table lists the nine findings.
+R17 to R21 concern the comparator, which is not built yet; their covering
+benches belong to the comparator's step and are named here as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - With x on A1's inverting input and a rising ramp, one output
+       inverter makes cmp fall at the crossing, and a latch that holds once
+       cmp rises reads about 1023 in every column.
+     - breaks the ADC
+     - Two output inverters on vddl, and the direction of o1, o2 and cmp at
+       the crossing written in the plan
+     - planned: one conversion at tt printing the cmp edge, and the
+       adc_function row of the comparator step
+   * - R18
+     - At the ramp reset cmp falls again and the latch follows the counter;
+       cmp during trk is undefined; an overrange row never flips.
+     - breaks the ADC
+     - Latches open only inside conv and before the first rising edge of
+       cmp, the counter stops at 1023, codes pass to a readout register at
+       the end of conv
+     - planned: the code latch bench in Icarus, and the count taken from
+       the first rising edge of cmp inside conv in the analog benches
+   * - R19
+     - The gain-8 ramp reaches 1.19 to 1.21 V above dark at out at ff, past
+       a ramp that ends at dark + 1.070 V, so step 9 never flips.
+     - breaks the ADC
+     - The ADC benches scale the pixel charge by each corner's measured
+       conversion gain, so the nine steps span 1.0 V at ota_out
+     - planned: adc_function at every corner, adc_overrange
+   * - R20
+     - conv is decoded from the next row, so the last row of a burst gets
+       48 counts and a restart converts a stale auto-zero.
+     - breaks the ADC
+     - conv from a 64-cycle count of its own started when trk falls, busy
+       held until it ends, code_valid with the converted row's gain
+     - planned: the sequencer bench with start released at each cycle
+   * - R21
+     - An out at vdda takes x to -0.61 V at ff_hot and forward-biases the
+       n+ of S_az for the whole ramp.
+     - junction forward biased
+     - A clamp on hp while trk is high, vcmp at 1.5 V, nothing p+ on x
+     - planned: adc_overrange at ff_hot printing the lowest x
+   * - R22
+     - In one CI run Yosys and yosys-abc waited on each other for
+       9 minutes after ABC had written its result, and the flow bench
+       would have reached its 30-minute limit.
+     - fails CI at random
+     - flow/run.sh runs synthesis as a step of its own under a limit of
+       300 s, retries it once after a hang and says so, and fails after a
+       second hang
+     - tests/test_flow_bounded.py (hang once, hang twice, a child that
+       would outlive the step, a step that ignores TERM, garbled calls);
+       doc/failures/flow-synthesis-hang.md
+   * - R23
+     - A hot pixel at gain 8 rails the OTA and holds sum about 1.0 V below
+       vref into the next phi1, and a dead pixel pulls sum 0.64 to 0.86 V
+       below vref; while col sits under the sink's floor the sink's
+       filtered gate drifts and costs -0.5 to -2.5 mV at the next row.
+     - junction forward biased, next row wrong
+     - ROBUST_R23_FIX
+     - rows overrange_sum_min and overrange_next_row at ss_cold and ff_hot
+       (overrange bench)
+   * - R24
+     - After vdda ramps up in 20 us with vddl present, the sink's gate
+       low-pass conducts only near vdda = 2 V, and the second full row
+       reads its gain -4.8 % (ss_cold) and -2.1 % (ff_hot) off.
+     - first rows wrong after power-up
+     - ROBUST_R24_FIX
+     - rows power_up_row2 at ss_cold and ff_hot and power_up_row2_3v0 at
+       ff_hot with vdda 3.0 V (power_up bench)
+   * - R25
+     - With both bench currents at 0.8 uA at ss_hot the OTA's unity-gain
+       frequency falls to 23.5 MHz and settling to 0.121 %.
+     - breaks settling at a 20 % bias error
+     - ROBUST_R25_FIX
+     - function, gain and settling rows at ss_hot and ff_cold with
+       bench_current 0.8 and 1.2 uA, and the tt current at 1.2 uA

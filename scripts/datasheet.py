@@ -212,7 +212,7 @@ def save(figure, target):
     plt.close(figure)
 
 
-def plot_ramp(run_dir, target):
+def plot_ramp(run_dir, target, source):
     record = read_record(run_folder(run_dir, "ramp", "tt") / "ramp.dat")
     time_us = column(record, "time") * 1e6
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=80)
@@ -220,7 +220,7 @@ def plot_ramp(run_dir, target):
     axes.plot(time_us, column(record, "v(ota_out)"), label="ota_out")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_title("9-step ramp at gain 8, tt")
+    axes.set_title(f"9-step ramp at gain 8, tt, {source}")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left", fontsize="small")
     save(figure, target)
@@ -442,7 +442,11 @@ def write(args):
     parameters = model_parameters(run_dir)
     timing = row_timing(root / "rtl" / "sequencer.sv")
 
-    plot_ramp(run_dir, plots / "ramp_tt.png")
+    ramp_rows = [row for row in rows if row["spec"]["figure"] == "ramp.steps_read"]
+    if not ramp_rows:
+        raise DatasheetError("no row reads ramp.steps_read")
+    plot_ramp(run_dir, plots / "ramp_tt.png",
+              source_of(ramp_rows[0]["spec"], ramp_rows[0]["config"], root))
     plot_settling(run_dir, plots / "settling.png")
     plot_noise(terms, plots / "noise_terms.png")
     plot_model(models, plots / "model.png")

@@ -35,7 +35,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot a ramp record.")
     parser.add_argument("record")
     parser.add_argument("png")
-    parser.add_argument("--title", default="9-step ramp at gain 8, schematic")
+    parser.add_argument("--title", default="9-step ramp at gain 8")
     args = parser.parse_args(argv)
     try:
         plot(read_record(args.record), args.png, args.title)
