@@ -511,7 +511,8 @@ def write(args):
         ("vddl", "supply", "1.62 to 1.98 V", "logic side of the clock driver"),
         ("col", "inout", "0.7 to 2.6 V", "column line, pixel source follower output"),
         ("vref", "input", "0.45 V", "OTA reset level"),
-        ("isink, ibias", "input", "1 uA each", "bias currents into the sink and OTA mirrors"),
+        ("isink, ibias", "input", "1 uA each, 0.8 to 1.2 uA",
+         "bias currents into the sink and OTA mirrors"),
         ("phi1, phi2", "input", "vddl logic", "phase requests from the sequencer"),
         ("gain[1:0]", "input", "vddl logic", "gain code from the sequencer"),
         ("out", "output", "1.3 to 2.8 V", "buffered output into the 1 pF ADC load"),
@@ -548,6 +549,11 @@ def write(args):
             corner["name"], corner["process"], corner["vdd"],
             corner.get("params", {}).get("vdd_logic", ""), corner["temp"],
             corner.get("res", "typical")))
+    add("")
+    add("The bias currents isink and ibias may each lie from 0.8 to 1.2 uA, so that a plain "
+        "on-chip reference can feed them. The function, gain and settling rows are judged "
+        "at both ends of that range at ss_hot and ff_cold, and the supply current at 1.2 uA "
+        "at tt (rows ending in _bias).")
     add("")
 
     add("## 4 Electrical characteristics")
@@ -633,7 +639,10 @@ def write(args):
         f"taken. The two bits of a change must be skewed by at most 4 cycles (200 ns). A "
         f"skewed change then reads the old or the new gain, never a third, and an 11 on the "
         f"pins for fewer than {stable - 1} cycles never raises gain_invalid. A change made "
-        f"late in a row is taken one row later.")
+        f"late in a row is taken one row later: a change is taken at a row start only if it "
+        f"reaches the pins {stable + 1} cycles ({(stable + 1) * period_ns} ns) or more before "
+        f"the clock edge that starts the row, two cycles for the flops and {stable - 1} for "
+        f"the count.")
     add("")
     add("| Pin change | Rows that may follow |")
     add("|---|---|")
