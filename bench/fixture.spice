@@ -5,11 +5,16 @@
 * ---------------------------------------------------------------------------
 * Pixel supply, references and biases
 * ---------------------------------------------------------------------------
+
+* Both bench currents follow bench_current (uA), so a row can move them
+* together by 20% as a plain on-chip reference would.
+.param bench_current = 1
+
 vpix     vpix     0 {vdd}
 vref     vref_src 0 0.45
 rref     vref_src vref 1k
-iisink   vdda     isink 1u
-iibias   vdda     ibias 1u
+iisink   vdda     isink {bench_current * 1u}
+iibias   vdda     ibias {bench_current * 1u}
 
 * ---------------------------------------------------------------------------
 * Pixel, column line and ADC load
