@@ -242,12 +242,12 @@ set n_cascode {
 proc sink {side index} {
     return [list XMN${side}_$index n 1.2 4 fold_[expr {$side == 1 ? "l" : "r"}] ibias vssa]
 }
-set n_sink_low [list [sink 2 1] [sink 1 1] [sink 2 2] [sink 1 2] [sink 1 3] \
+set n_sink_low [list [sink 2 1] [sink 1 1] [sink 2 2] [sink 1 2] [sink 1 3] [sink 2 3] \
     {XMB1 n 1.2 4 vbp ibias vssa} \
-    [sink 2 3] [sink 2 4] [sink 1 4] [sink 1 5] [sink 2 5]]
-set n_sink_high [list [sink 1 6] [sink 2 6] [sink 1 7] [sink 2 7] [sink 2 8] \
+    [sink 2 4] [sink 1 4] [sink 1 5] [sink 2 5] [sink 1 6] [sink 2 6]]
+set n_sink_high [list [sink 1 7] [sink 2 7] [sink 1 8] [sink 2 8] [sink 2 9] [sink 1 9] \
     {XMB0 n 1.2 4 ibias ibias vssa} \
-    [sink 1 8] [sink 1 9] [sink 2 9] [sink 2 10] [sink 1 10]]
+    [sink 1 10] [sink 2 10] [sink 2 11] [sink 1 11] [sink 2 12] [sink 1 12]]
 
 lassign [rows 4.0 [list $n_bias $n_loop $n_sink_low $n_sink_high $n_cascode]] n_bottom n_top n_right n_gaps
 
@@ -274,11 +274,11 @@ lassign [rows $q_base [list $pair_low $pair_high]] q_bottom q_top q_right q_gaps
 set p_tail {
     {XMT1 p 4 2 tail vbp vdda} {XMT2 p 4 2 tail vbp vdda}
     {XMT3 p 4 2 tail vbp vdda} {XMT4 p 4 2 tail vbp vdda}
-    {XMT5 p 4 2 tail vbp vdda}
+    {XMT5 p 4 2 tail vbp vdda} {XMT6 p 4 2 tail vbp vdda}
     {XMB2 p 4 2 vbp  vbp vdda}
-    {XMT6 p 4 2 tail vbp vdda} {XMT7 p 4 2 tail vbp vdda}
-    {XMT8 p 4 2 tail vbp vdda} {XMT9 p 4 2 tail vbp vdda}
-    {XMT10 p 4 2 tail vbp vdda}
+    {XMT7 p 4 2 tail vbp vdda} {XMT8 p 4 2 tail vbp vdda}
+    {XMT9 p 4 2 tail vbp vdda} {XMT10 p 4 2 tail vbp vdda}
+    {XMT11 p 4 2 tail vbp vdda} {XMT12 p 4 2 tail vbp vdda}
 }
 set p_top {
     {XMP5a p 12 1 top_l mirror vdda} {XMP6a p 12 1 top_r mirror vdda}

@@ -31,13 +31,14 @@ C {lab_pin.sym} 780 -400 0 0 {name=lMB2_1 lab=vbp}
 C {lab_pin.sym} 820 -370 0 0 {name=lMB2_2 lab=vbp}
 C {lab_pin.sym} 820 -400 0 0 {name=lMB2_3 lab=vdda}
 T {vbp diode, the PMOS unit of tail and buffer} 860 -390 0 0 0.15 0.15 {}
-T {Tail, 10 units of MB2} 0 -260 0 0 0.3 0.3 {}
+T {Tail, 12 units of MB2} 0 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MT1 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=lMT1_0 lab=vdda}
 C {lab_pin.sym} -20 -200 0 0 {name=lMT1_1 lab=vbp}
 C {lab_pin.sym} 20 -170 0 0 {name=lMT1_2 lab=tail}
 C {lab_pin.sym} 20 -200 0 0 {name=lMT1_3 lab=vdda}
 T {units, not one wide device: the kit bins W, a W=40 copy gives 17% less} 60 -150 0 0 0.15 0.15 {}
+T {12 units: with ibias 20% low the pair still has its 1 uA gm, so settling holds at ss_hot} 60 -130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=MT2 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=lMT2_0 lab=vdda}
 C {lab_pin.sym} 180 -200 0 0 {name=lMT2_1 lab=vbp}
@@ -83,6 +84,16 @@ C {lab_pin.sym} 1820 -230 0 0 {name=lMT10_0 lab=vdda}
 C {lab_pin.sym} 1780 -200 0 0 {name=lMT10_1 lab=vbp}
 C {lab_pin.sym} 1820 -170 0 0 {name=lMT10_2 lab=tail}
 C {lab_pin.sym} 1820 -200 0 0 {name=lMT10_3 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -200 0 0 {name=MT11 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 -230 0 0 {name=lMT11_0 lab=tail}
+C {lab_pin.sym} 1980 -200 0 0 {name=lMT11_1 lab=vbp}
+C {lab_pin.sym} 2020 -170 0 0 {name=lMT11_2 lab=vdda}
+C {lab_pin.sym} 2020 -200 0 0 {name=lMT11_3 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -200 0 0 {name=MT12 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 -230 0 0 {name=lMT12_0 lab=tail}
+C {lab_pin.sym} 2180 -200 0 0 {name=lMT12_1 lab=vbp}
+C {lab_pin.sym} 2220 -170 0 0 {name=lMT12_2 lab=vdda}
+C {lab_pin.sym} 2220 -200 0 0 {name=lMT12_3 lab=vdda}
 T {Input pair} 0 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=48 L=1 nf=1 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=lM1_0 lab=tail}
@@ -96,13 +107,14 @@ C {lab_pin.sym} 580 0 0 0 {name=lM2_1 lab=inn}
 C {lab_pin.sym} 620 30 0 0 {name=lM2_2 lab=fold_r}
 C {lab_pin.sym} 620 0 0 0 {name=lM2_3 lab=tail}
 T {matched to M1} 660 10 0 0 0.15 0.15 {}
-T {Sinks, 10 units of MB0 on each side} 0 100 0 0 0.3 0.3 {}
+T {Sinks, 12 units of MB0 on each side} 0 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 160 0 0 {name=MN1_1 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=lMN1_1_0 lab=fold_l}
 C {lab_pin.sym} -20 160 0 0 {name=lMN1_1_1 lab=ibias}
 C {lab_pin.sym} 20 190 0 0 {name=lMN1_1_2 lab=vssa}
 C {lab_pin.sym} 20 160 0 0 {name=lMN1_1_3 lab=vssa}
-T {48 um2 per side, L=4 keeps gm near 0.65 of the pair} 60 210 0 0 0.15 0.15 {}
+T {57.6 um2 per side, L=4 keeps gm near 0.65 of the pair} 60 210 0 0 0.15 0.15 {}
+T {as many units as the tail, so no branch starves in a full slew} 60 230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 160 0 0 {name=MN1_2 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 130 0 0 {name=lMN1_2_0 lab=fold_l}
 C {lab_pin.sym} 180 160 0 0 {name=lMN1_2_1 lab=ibias}
@@ -148,6 +160,16 @@ C {lab_pin.sym} 1820 130 0 0 {name=lMN1_10_0 lab=fold_l}
 C {lab_pin.sym} 1780 160 0 0 {name=lMN1_10_1 lab=ibias}
 C {lab_pin.sym} 1820 190 0 0 {name=lMN1_10_2 lab=vssa}
 C {lab_pin.sym} 1820 160 0 0 {name=lMN1_10_3 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 160 0 0 {name=MN1_11 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 130 0 0 {name=lMN1_11_0 lab=fold_l}
+C {lab_pin.sym} 1980 160 0 0 {name=lMN1_11_1 lab=ibias}
+C {lab_pin.sym} 2020 190 0 0 {name=lMN1_11_2 lab=vssa}
+C {lab_pin.sym} 2020 160 0 0 {name=lMN1_11_3 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 160 0 0 {name=MN1_12 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 130 0 0 {name=lMN1_12_0 lab=fold_l}
+C {lab_pin.sym} 2180 160 0 0 {name=lMN1_12_1 lab=ibias}
+C {lab_pin.sym} 2220 190 0 0 {name=lMN1_12_2 lab=vssa}
+C {lab_pin.sym} 2220 160 0 0 {name=lMN1_12_3 lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN2_1 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=lMN2_1_0 lab=fold_r}
 C {lab_pin.sym} -20 300 0 0 {name=lMN2_1_1 lab=ibias}
@@ -198,6 +220,16 @@ C {lab_pin.sym} 1820 270 0 0 {name=lMN2_10_0 lab=fold_r}
 C {lab_pin.sym} 1780 300 0 0 {name=lMN2_10_1 lab=ibias}
 C {lab_pin.sym} 1820 330 0 0 {name=lMN2_10_2 lab=vssa}
 C {lab_pin.sym} 1820 300 0 0 {name=lMN2_10_3 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 300 0 0 {name=MN2_11 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=lMN2_11_0 lab=fold_r}
+C {lab_pin.sym} 1980 300 0 0 {name=lMN2_11_1 lab=ibias}
+C {lab_pin.sym} 2020 330 0 0 {name=lMN2_11_2 lab=vssa}
+C {lab_pin.sym} 2020 300 0 0 {name=lMN2_11_3 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 300 0 0 {name=MN2_12 W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 270 0 0 {name=lMN2_12_0 lab=fold_r}
+C {lab_pin.sym} 2180 300 0 0 {name=lMN2_12_1 lab=ibias}
+C {lab_pin.sym} 2220 330 0 0 {name=lMN2_12_2 lab=vssa}
+C {lab_pin.sym} 2220 300 0 0 {name=lMN2_12_3 lab=vssa}
 T {Cascodes and load mirror} 0 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 460 0 0 {name=MN3 W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=lMN3_0 lab=mirror}
