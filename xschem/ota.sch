@@ -38,7 +38,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=lMT1_1 lab=vbp}
 C {lab_pin.sym} 20 -170 0 0 {name=lMT1_2 lab=tail}
 C {lab_pin.sym} 20 -200 0 0 {name=lMT1_3 lab=vdda}
 T {units, not one wide device: the kit bins W, a W=40 copy gives 17% less} 60 -150 0 0 0.15 0.15 {}
-T {12 units: with ibias 20% low the pair still has its 1 uA gm, so settling holds at ss_hot} 60 -130 0 0 0.15 0.15 {}
+T {12 units: with ibias 20% low the pair keeps the gm that 10 units gave at 1 uA, so settling holds at ss_hot} 60 -130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=MT2 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=lMT2_0 lab=vdda}
 C {lab_pin.sym} 180 -200 0 0 {name=lMT2_1 lab=vbp}
