@@ -57,4 +57,4 @@ The other rows that the OTA enters were run once on the new OTA, at each corner 
 | settling | `settling --corner C --at bench_current=1`, five corners | 0.0676 % | ff_cold |
 | gain | `gain --corner C --at bench_current=1`, five corners | 0.315 % | ff_hot |
 
-`signoff run signoff/epicol_ota.toml` ended in SIGNOFF PASS, with DRC, LVS and extraction clean and a gain-1 hold margin from 62.76 degrees (ff_cold) to 63.97 degrees (ss_hot), against 63.64 to 64.75 degrees for the old layout. The psrr and model benches were not run on the new OTA.
+`signoff run signoff/epicol_ota.toml` ended in SIGNOFF PASS, with DRC, LVS and extraction clean and a gain-1 hold margin from 62.76 degrees (ff_cold) to 63.97 degrees (ss_hot), against 63.64 to 64.75 degrees for the old layout. The model bench at ss_hot (`model --corner ss_hot`) gave 0.364 mV. With 0.8 uA the settling error at the corners that carry no row is 0.041 % (tt), 0.029 % (ss_cold) and 0.050 % (ff_hot). The psrr bench, the model bench at the other corners, and the noise and offset benches at the other corners were not run on the new OTA.
