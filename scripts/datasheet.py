@@ -553,7 +553,7 @@ def write(args):
     add("The bias currents isink and ibias may each lie from 0.8 to 1.2 uA, so that a plain "
         "on-chip reference can feed them. The function, gain and settling rows are judged "
         "at both ends of that range at ss_hot and ff_cold, and the supply current at 1.2 uA "
-        "at tt (rows ending in _bias).")
+        "at tt (rows function_bias, gain_bias, settling_bias and current_bias_high).")
     add("")
 
     add("## 4 Electrical characteristics")
