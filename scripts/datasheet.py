@@ -212,7 +212,7 @@ def save(figure, target):
     plt.close(figure)
 
 
-def plot_ramp(run_dir, target):
+def plot_ramp(run_dir, target, source):
     record = read_record(run_folder(run_dir, "ramp", "tt") / "ramp.dat")
     time_us = column(record, "time") * 1e6
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=80)
@@ -220,7 +220,7 @@ def plot_ramp(run_dir, target):
     axes.plot(time_us, column(record, "v(ota_out)"), label="ota_out")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_title("9-step ramp at gain 8, tt")
+    axes.set_title(f"9-step ramp at gain 8, tt, {source}")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left", fontsize="small")
     save(figure, target)
@@ -442,7 +442,11 @@ def write(args):
     parameters = model_parameters(run_dir)
     timing = row_timing(root / "rtl" / "sequencer.sv")
 
-    plot_ramp(run_dir, plots / "ramp_tt.png")
+    ramp_rows = [row for row in rows if row["spec"]["figure"] == "ramp.steps_read"]
+    if not ramp_rows:
+        raise DatasheetError("no row reads ramp.steps_read")
+    plot_ramp(run_dir, plots / "ramp_tt.png",
+              source_of(ramp_rows[0]["spec"], ramp_rows[0]["config"], root))
     plot_settling(run_dir, plots / "settling.png")
     plot_noise(terms, plots / "noise_terms.png")
     plot_model(models, plots / "model.png")
@@ -507,7 +511,8 @@ def write(args):
         ("vddl", "supply", "1.62 to 1.98 V", "logic side of the clock driver"),
         ("col", "inout", "0.7 to 2.6 V", "column line, pixel source follower output"),
         ("vref", "input", "0.45 V", "OTA reset level"),
-        ("isink, ibias", "input", "1 uA each", "bias currents into the sink and OTA mirrors"),
+        ("isink, ibias", "input", "1 uA each, 0.8 to 1.2 uA",
+         "bias currents into the sink and OTA mirrors"),
         ("phi1, phi2", "input", "vddl logic", "phase requests from the sequencer"),
         ("gain[1:0]", "input", "vddl logic", "gain code from the sequencer"),
         ("out", "output", "1.3 to 2.8 V", "buffered output into the 1 pF ADC load"),
@@ -544,6 +549,11 @@ def write(args):
             corner["name"], corner["process"], corner["vdd"],
             corner.get("params", {}).get("vdd_logic", ""), corner["temp"],
             corner.get("res", "typical")))
+    add("")
+    add("The bias currents isink and ibias may each lie from 0.8 to 1.2 uA, so that a plain "
+        "on-chip reference can feed them. The function, gain and settling rows are judged "
+        "at both ends of that range at ss_hot and ff_cold, and the supply current at 1.2 uA "
+        "at tt (rows function_bias, gain_bias, settling_bias and current_bias_high).")
     add("")
 
     add("## 4 Electrical characteristics")
@@ -629,7 +639,10 @@ def write(args):
         f"taken. The two bits of a change must be skewed by at most 4 cycles (200 ns). A "
         f"skewed change then reads the old or the new gain, never a third, and an 11 on the "
         f"pins for fewer than {stable - 1} cycles never raises gain_invalid. A change made "
-        f"late in a row is taken one row later.")
+        f"late in a row is taken one row later: a change is taken at a row start only if it "
+        f"reaches the pins {stable + 1} cycles ({(stable + 1) * period_ns} ns) or more before "
+        f"the clock edge that starts the row, two cycles for the flops and {stable - 1} for "
+        f"the count.")
     add("")
     add("| Pin change | Rows that may follow |")
     add("|---|---|")
