@@ -294,6 +294,8 @@ benches belong to the comparator's step and are named here as planned.
      - With both bench currents at 0.8 uA at ss_hot the OTA's unity-gain
        frequency falls to 23.5 MHz and settling to 0.121 %.
      - breaks settling at a 20 % bias error
-     - ROBUST_R25_FIX
+     - The OTA's tail raised from 10 to 12 units and each sink side from
+       10 to 12, so the pair keeps at 0.8 uA the gm it had at 1 uA, and
+       the drawn OTA redrawn to match (doc/failures/ota-bias-margin.md)
      - function, gain and settling rows at ss_hot and ff_cold with
        bench_current 0.8 and 1.2 uA, and the tt current at 1.2 uA

@@ -47,6 +47,11 @@ six clock edges, which is why the count is seven
 change in the column, and the sequencer bench makes every such change at
 every cycle of a row (design review R9 and R11).
 
+A change late in a row is taken one row later. A new code is latched at a
+row start only if it reaches the pins 8 cycles (400 ns) or more before the
+clock edge that starts the row: two cycles pass in the flops and six in the
+count (rtl/sequencer.sv, STABLE_CYCLES). This is the gain pins' setup time.
+
 ## 3 Results
 
 Every figure below comes from one run, called run C here: `.ci/run` on a
