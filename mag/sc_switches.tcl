@@ -27,16 +27,17 @@ set row1 {
     MNsc   n 1    ota_out c2c     selcd   auto
     MPsb   p 2    ota_out c2b     selb_b  auto
     MNsb   n 1    ota_out c2b     selb    auto
-    MPcl   p 0.42 ota_out sum     sum     auto
+    MPfb   p 0.42 ota_out fb      fb      auto
 }
 set row2 {
     MNrstd n 0.42 sum     sum     phi1e_b MNrst
     MNzd   n 0.42 c2d     sum     selcd_b MPsd
     MNzc   n 0.42 c2c     sum     selcd_b MPsc
     MNzb   n 0.42 c2b     sum     selb_b  MPsb
+    MNfb   n 0.42 fb      sum     fb      MPfb
 }
 # Gate length where it is not 0.5 um
-array set length {MPcl 4}
+array set length {MPfb 2 MNfb 2}
 
 set row3 {
     MPin   p 6    col     cin     sin_b   4.8
@@ -67,7 +68,7 @@ array set track_y {
     col      4.4     sin_b    5.1     sin      5.8
     vdda.1   6.5     vssa.1   7.2
     sum      7.9
-    selb_b.2 11.7    selcd_b.2 12.4   phi1e_b  13.1
+    selb_b.2 11.7    selcd_b.2 12.4   phi1e_b  13.1    fb       13.1
     c2d      13.8    c2c      14.5    vssa.3   15.2    c2b      15.9
     vdda.2   20.0    vssa.2   20.7
     selb     21.4    selb_b   22.1    selcd    22.8    selcd_b  23.5
@@ -268,6 +269,12 @@ foreach net $east_nets {
     rect m2 [expr {$lo - 0.3}] [expr {$y - $track_w / 2}] $east [expr {$y + $track_w / 2}]
     pin $net m2 [expr {$east - 0.3}] [expr {$y - $track_w / 2}] $east [expr {$y + $track_w / 2}]
 }
+
+# The clamp stack's middle node stays inside the cell, east of phi1e_b on
+# the same height.
+lassign [dict get $track_span fb] lo hi
+set y $track_y(fb)
+rect m2 [expr {$lo - 0.3}] [expr {$y - $track_w / 2}] [expr {$hi + 0.3}] [expr {$y + $track_w / 2}]
 
 # Second band of selb_b and selcd_b, strapped to the first at the west edge
 foreach net {selb_b selcd_b} {

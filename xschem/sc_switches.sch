@@ -49,12 +49,18 @@ C {lab_pin.sym} 420 -270 0 0 {name=lMNrstd_2 lab=sum}
 C {lab_pin.sym} 420 -300 0 0 {name=lMNrstd_3 lab=vssa}
 T {half-size dummy takes back the sum-side charge} 460 -290 0 0 0.15 0.15 {}
 T {Clamp} 800 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -400 0 0 {name=MPcl W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 0 {name=lMPcl_0 lab=sum}
-C {lab_pin.sym} 780 -400 0 0 {name=lMPcl_1 lab=sum}
-C {lab_pin.sym} 820 -370 0 0 {name=lMPcl_2 lab=ota_out}
-C {lab_pin.sym} 820 -400 0 0 {name=lMPcl_3 lab=vdda}
-T {ota_out to sum above about 1.9 V: body on vdda lifts the threshold, L=4 keeps the leak at 1.0 V to tens of pA} 860 -390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -400 0 0 {name=MPfb W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 0 {name=lMPfb_0 lab=ota_out}
+C {lab_pin.sym} 780 -400 0 0 {name=lMPfb_1 lab=fb}
+C {lab_pin.sym} 820 -370 0 0 {name=lMPfb_2 lab=fb}
+C {lab_pin.sym} 820 -400 0 0 {name=lMPfb_3 lab=vdda}
+T {upper diode from ota_out, well on vdda, L=2 as its partner} 860 -390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -280 0 0 {name=MNfb W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -310 0 0 {name=lMNfb_0 lab=fb}
+C {lab_pin.sym} 780 -280 0 0 {name=lMNfb_1 lab=fb}
+C {lab_pin.sym} 820 -250 0 0 {name=lMNfb_2 lab=sum}
+C {lab_pin.sym} 820 -280 0 0 {name=lMNfb_3 lab=vssa}
+T {second threshold in the stack, under 10 pA up to ota_out 1.65 V at ff_hot, L=2 for sub-pA at 1.45 V} 860 -270 0 0 0.15 0.15 {}
 T {C2b section} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=MNsb W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=lMNsb_0 lab=c2b}
