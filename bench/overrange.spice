@@ -133,21 +133,34 @@ foreach hold 0 1
       quit 1
     end
 
+    * The bench pixel must reset hard in every run, or its own lag enters
+    * row 2 and is read as the column's.
+    let fd_reset = missing
+    let pix      = missing
+    meas tran fd_reset find v(xpix.fd) at=8.65u
+    meas tran pix      find v(vpix)    at=8.65u
+    if fd_reset = missing | pix = missing
+      echo "overrange: a measure of the pixel reset failed (hold $hold, mode $mode)"
+      quit 1
+    end
+    if abs(fd_reset - pix) > 5m
+      echo "overrange: the bench pixel does not reset hard (hold $hold, mode $mode)"
+      quit 1
+    end
+
+    * Column as the pixel reset of row 2 ends. The sink alone pulls col down,
+    * so a column still above its reset level here settles into the reset
+    * sample.
+    let col_rel = missing
+    meas tran col_rel find v(col) at=8.7u
+    if col_rel = missing
+      echo "overrange: a measure of the column at the reset end failed (hold $hold, mode $mode)"
+      quit 1
+    end
+
     if $mode = 0
-      * The bench pixel must reset hard, or its lag enters row 2.
-      let fd_reset = missing
-      let pix      = missing
-      meas tran fd_reset find v(xpix.fd) at=8.65u
-      meas tran pix      find v(vpix)    at=8.65u
-      if fd_reset = missing | pix = missing
-        echo "overrange: a measure of the pixel reset failed"
-        quit 1
-      end
-      if abs(fd_reset - pix) > 5m
-        echo "overrange: the bench pixel does not reset hard"
-        quit 1
-      end
       set ref_out  = "$&out_2"
+      set ref_col  = "$&col_rel"
       set ref_grst = "$&gmir_rst"
       set ref_gsig = "$&gmir_sig"
 
@@ -183,6 +196,7 @@ foreach hold 0 1
         end
         let gmir_rst_mv = 1000 * (gmir_rst - $ref_grst)
         let gmir_sig_mv = 1000 * (gmir_sig - $ref_gsig)
+        let col_rel_mv  = 1000 * (col_rel - $ref_col)
         echo "sum_min_mode$mode = $&sum_min"
         echo "cin_min_mode$mode = $&cin_min"
         echo "col_min_mode$mode = $&col_min"
@@ -190,6 +204,7 @@ foreach hold 0 1
         echo "next_uv_mode$mode = $&next_uv"
         echo "gmir_reset_mv_mode$mode = $&gmir_rst_mv"
         echo "gmir_signal_mv_mode$mode = $&gmir_sig_mv"
+        echo "col_release_mv_mode$mode = $&col_rel_mv"
         let node_min = min(sum_min, cin_min)
         if node_min < $worst_node
           set worst_node = "$&node_min"
