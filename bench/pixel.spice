@@ -44,11 +44,13 @@ btx   fd   pd   i = 1u * max(v(pin) - v(pd), 0) / (1 + exp((2 - v(tx, vss)) / 0.
 * fd DC tie
 * fd floats in the operating point, so an inductor ties it to a replica of
 * RST at 30 nA, just under its soft-reset level. The replica runs from a copy
-* of vpix and draws nothing from it.
+* of vpix and draws nothing from it. The 30 nA folds back over its last
+* 50 mV, so that an operating point with vpix at 0 (a power-up bench) leaves
+* no current in the inductor.
 erep  rep  vss vpix vss 1
 xrstr rep  rep fdr  vss sky130_fd_pr__nfet_05v0_nvt  W=1    L=0.9 nf=1
 +     ad=0.29   as=0.29   pd=2.58 ps=2.58
-ifdr  fdr  vss 30n
+bfdr  fdr  vss i = 30n * (1 - exp(-max(v(fdr, vss), 0) / 50m))
 lfd   fd   fdr 1e9
 
 .ends pixel
