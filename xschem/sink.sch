@@ -75,7 +75,7 @@ T {five in series keep the pole under 100 kHz at ff_cold} 2160 -260 0 0 0.2 0.2 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -200 0 0 {name=MF5 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 -230 0 0 {name=l41 lab=f4}
 C {lab_pin.sym} 2080 -200 0 0 {name=l42 lab=vdda}
-C {lab_pin.sym} 2120 -170 0 0 {name=l43 lab=gmir}
+C {lab_pin.sym} 2120 -170 0 0 {name=l43 lab=fs}
 C {lab_pin.sym} 2120 -200 0 0 {name=l44 lab=vssa}
 T {gate filter capacitor, placed over the mirror} 2440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
@@ -153,3 +153,67 @@ C {lab_pin.sym} 1520 470 0 0 {name=l91 lab=xout}
 C {lab_pin.sym} 1480 500 0 0 {name=l92 lab=gmir}
 C {lab_pin.sym} 1520 530 0 0 {name=l93 lab=vssa}
 C {lab_pin.sym} 1520 500 0 0 {name=l94 lab=vssa}
+T {gate hold while the column is below the floor} -400 700 0 0 0.3 0.3 {}
+T {hold switch, small for little charge injection} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=MS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l100 lab=fs}
+C {lab_pin.sym} -20 800 0 0 {name=l101 lab=det}
+C {lab_pin.sym} 20 830 0 0 {name=l102 lab=gmir}
+C {lab_pin.sym} 20 800 0 0 {name=l103 lab=vssa}
+T {off in normal rows, opens MS as xout falls} 960 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 800 0 0 {name=MD W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 770 0 0 {name=l112 lab=det}
+C {lab_pin.sym} 880 800 0 0 {name=l113 lab=isink}
+C {lab_pin.sym} 920 830 0 0 {name=l114 lab=xout}
+C {lab_pin.sym} 920 800 0 0 {name=l115 lab=vssa}
+T {weak pull-up, loses to MD only once xout falls} 1260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 800 0 0 {name=MP4 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l116 lab=vdda}
+C {lab_pin.sym} 1180 800 0 0 {name=l117 lab=pb}
+C {lab_pin.sym} 1220 830 0 0 {name=l118 lab=det}
+C {lab_pin.sym} 1220 800 0 0 {name=l119 lab=vdda}
+T {gate tied to the reference while vdda ramps} -400 900 0 0 0.3 0.3 {}
+T {ramp sense, 31 nA at 0.15 V/us} 40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 0 {name=l122 lab=vdda}
+C {lab_pin.sym} 0 1030 0 0 {name=l123 lab=r}
+T {diode for the ramp current} 360 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1000 0 0 {name=MRD W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 970 0 0 {name=l124 lab=r}
+C {lab_pin.sym} 280 1000 0 0 {name=l125 lab=r}
+C {lab_pin.sym} 320 1030 0 0 {name=l126 lab=vssa}
+C {lab_pin.sym} 320 1000 0 0 {name=l127 lab=vssa}
+T {twice MRD, so st ends soon after the ramp} 660 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1000 0 0 {name=MRM W=0.84 L=4 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 970 0 0 {name=l128 lab=sn}
+C {lab_pin.sym} 580 1000 0 0 {name=l129 lab=r}
+C {lab_pin.sym} 620 1030 0 0 {name=l130 lab=vssa}
+C {lab_pin.sym} 620 1000 0 0 {name=l131 lab=vssa}
+T {about 30 nA, weakest PMOS} 960 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1000 0 0 {name=MPSN W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 970 0 0 {name=l132 lab=vdda}
+C {lab_pin.sym} 880 1000 0 0 {name=l133 lab=pb}
+C {lab_pin.sym} 920 1030 0 0 {name=l134 lab=sn}
+C {lab_pin.sym} 920 1000 0 0 {name=l135 lab=vdda}
+T {drives st to vdda during the ramp} 1260 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1000 0 0 {name=MPI W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l136 lab=vdda}
+C {lab_pin.sym} 1180 1000 0 0 {name=l137 lab=sn}
+C {lab_pin.sym} 1220 1030 0 0 {name=l138 lab=st}
+C {lab_pin.sym} 1220 1000 0 0 {name=l139 lab=vdda}
+T {0.1 uA, caps the current while st is high} 1560 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1000 0 0 {name=MNS W=0.42 L=18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 0 {name=l140 lab=st}
+C {lab_pin.sym} 1480 1000 0 0 {name=l141 lab=isink}
+C {lab_pin.sym} 1520 1030 0 0 {name=l142 lab=vssa}
+C {lab_pin.sym} 1520 1000 0 0 {name=l143 lab=vssa}
+T {slow fall of st, little injection from MU} 1840 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1000 0 0 {name=CS model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 970 0 0 {name=l144 lab=st}
+C {lab_pin.sym} 1800 1030 0 0 {name=l145 lab=vssa}
+T {start switch across the filter} 2160 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1000 0 0 {name=MU W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 0 {name=l146 lab=isink}
+C {lab_pin.sym} 2080 1000 0 0 {name=l147 lab=st}
+C {lab_pin.sym} 2120 1030 0 0 {name=l148 lab=gmir}
+C {lab_pin.sym} 2120 1000 0 0 {name=l149 lab=vssa}
