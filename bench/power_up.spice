@@ -28,7 +28,11 @@ rrow_sel sel_vdda sel_px 1k
 rrow_rst rst_vdda rst_px 1k
 rrow_tx  tx_vdda  tx_px  1k
 
-xpix     px sel_px rst_px tx_px pd vdda 0 pixel
+* The pixel supply follows vdda 1 V under it, so that RST resets fd hard and
+* the pixel's own reset lag, which differs between the two histories, stays
+* out of the comparison.
+bvpix    vpix 0 v = max(v(vdda) - 1.0, 0)
+xpix     px sel_px rst_px tx_px pd vpix 0 pixel
 xline    px col 0 colline
 cadc     out 0 1p
 
@@ -41,8 +45,7 @@ xcol vdda 0 vddl col vref isink ibias phi1 phi2 gain1 gain0 out ota_out sum sum
 * ---------------------------------------------------------------------------
 
 * vddl is present from the start. One column sees vdda ramp from 0, the
-* other the same rows on a supply settled from the start. The pixel shares
-* its column's vdda.
+* other the same rows on a supply settled from the start.
 .param ramp_time = 20u
 vramp    vdda_ramp   0 pwl(0 0 {ramp_time} {vdd})
 vsteady  vdda_steady 0 {vdd}
@@ -65,7 +68,8 @@ xramp   vdda_ramp vddl vref sel rst tx pd_ramp phi1 phi2 gain1 gain0
 xsteady vdda_steady vddl vref sel rst tx pd_steady phi1 phi2 gain1 gain0
 +       col_steady out_steady powered_column
 
-.save v(vdda_ramp) v(vdda_steady) v(col_ramp) v(out_ramp) v(col_steady) v(out_steady) v(xramp.xcol.xsink.fs) v(xramp.xcol.xsink.gmir) v(xramp.xcol.xsink.rdy) v(xramp.isink) v(xramp.xcol.xsink.det)
+.save v(vdda_ramp) v(vdda_steady) v(col_ramp) v(out_ramp) v(col_steady) v(out_steady)
+.save v(xramp.xpix.fd) v(xsteady.xpix.fd) v(xramp.vpix) v(xsteady.vpix)
 .tran 5n 28.2u
 
 .control
@@ -85,6 +89,7 @@ let at_reset = row_two + 0.95u
 let at_hold = row_two + 1.75u
 let at_signal = row_two + 3.75u
 let at_slope = row_two + 0.85u
+let in_reset = row_two + 0.45u
 
 run
 
@@ -111,6 +116,25 @@ foreach column ramp steady
     quit 1
   end
 end
+
+* Both bench pixels must reset hard, or their lag enters the comparison.
+let fd_ramp    = -1
+let fd_steady  = -1
+let pix_ramp   = -1
+let pix_steady = -1
+meas tran fd_ramp    find v(xramp.xpix.fd)   at=$&in_reset
+meas tran fd_steady  find v(xsteady.xpix.fd) at=$&in_reset
+meas tran pix_ramp   find v(xramp.vpix)      at=$&in_reset
+meas tran pix_steady find v(xsteady.vpix)    at=$&in_reset
+if fd_ramp < 0 or fd_steady < 0 or pix_ramp < 0 or pix_steady < 0
+  echo "power_up: a measure of the pixel reset failed"
+  quit 1
+end
+if abs(fd_ramp - pix_ramp) > 5m or abs(fd_steady - pix_steady) > 5m
+  echo "power_up: a bench pixel does not reset hard"
+  quit 1
+end
+
 let vdda_at_row = -1
 meas tran vdda_at_row find v(vdda_ramp) at=$&row_two
 if vdda_at_row < 0 or abs(vdda_at_row - v(vdda_steady)[0]) > 1m
