@@ -49,7 +49,7 @@ C {lab_pin.sym} 620 30 0 0 {name=l23 lab=vssa}
 C {lab_pin.sym} 620 0 0 0 {name=l24 lab=vssa}
 T {pseudo-resistor, gate at vdda holds it in triode} 960 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -200 0 0 {name=MF1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 -230 0 0 {name=l25 lab=isink}
+C {lab_pin.sym} 920 -230 0 0 {name=l25 lab=fs}
 C {lab_pin.sym} 880 -200 0 0 {name=l26 lab=vdda}
 C {lab_pin.sym} 920 -170 0 0 {name=l27 lab=f1}
 C {lab_pin.sym} 920 -200 0 0 {name=l28 lab=vssa}
@@ -75,7 +75,7 @@ T {five in series keep the pole under 100 kHz at ff_cold} 2160 -260 0 0 0.2 0.2 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -200 0 0 {name=MF5 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 -230 0 0 {name=l41 lab=f4}
 C {lab_pin.sym} 2080 -200 0 0 {name=l42 lab=vdda}
-C {lab_pin.sym} 2120 -170 0 0 {name=l43 lab=fs}
+C {lab_pin.sym} 2120 -170 0 0 {name=l43 lab=gmir}
 C {lab_pin.sym} 2120 -200 0 0 {name=l44 lab=vssa}
 T {gate filter capacitor, placed over the mirror} 2440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
@@ -154,11 +154,11 @@ C {lab_pin.sym} 1480 500 0 0 {name=l92 lab=gmir}
 C {lab_pin.sym} 1520 530 0 0 {name=l93 lab=vssa}
 C {lab_pin.sym} 1520 500 0 0 {name=l94 lab=vssa}
 T {gate hold while the column is below the floor} -400 700 0 0 0.3 0.3 {}
-T {hold switch, small for little charge injection} 60 740 0 0 0.2 0.2 {}
+T {hold switch at the filter input, small for little injection} 60 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=MS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l100 lab=fs}
 C {lab_pin.sym} -20 800 0 0 {name=l101 lab=det}
-C {lab_pin.sym} 20 830 0 0 {name=l102 lab=gmir}
+C {lab_pin.sym} 20 830 0 0 {name=l102 lab=isink}
 C {lab_pin.sym} 20 800 0 0 {name=l103 lab=vssa}
 T {off in normal rows, opens MS as xout falls} 960 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 800 0 0 {name=MD W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -12,9 +12,9 @@ When col falls to 0 V the cascodes and then the output units MO1-6 leave saturat
 
 ## 3 Fix
 
-MS, a small NMOS switch between the filter output fs and gmir, opens while the sink is out of saturation, so gmir keeps its charge and gets it back when col returns. Its gate det is pulled up by MP4 (W 0.42 L 20, gate on pb) and pulled down by MD (W 0.42 L 2), whose gate is on the reference isink and whose source is on xout. MD carries 0.2 nA (ss_cold) to 1.4 nA (ff_hot) in normal rows and takes det low only when xout collapses with col. In a DC sweep of col in a sink-only testbench, det falls at col 0.19 V at ss_cold and 0.28 V at ff_hot, well under the 0.5 V floor.
+MS, a small NMOS switch between isink and the input of the filter chain, opens while the sink is out of saturation. gmir, CF and the chain nodes then form an island that keeps its charge and gets back what the output units took when col returns. Its gate det is pulled up by MP4 (W 0.42 L 20, gate on pb) and pulled down by MD (W 0.42 L 2), whose gate is on the reference isink and whose source is on xout. MD carries 0.2 nA (ss_cold) to 1.4 nA (ff_hot) in normal rows and takes det low only when xout collapses with col. In a DC sweep of col in a sink-only testbench, det falls at col 0.19 V at ss_cold and 0.28 V at ff_hot, well under the 0.5 V floor.
 
-Two variants were dropped. A detector built as a copy of the cascode, with its gate on a copy of vc, carried 9 to 14 nA into xout and raised the sink's noise term at ff_hot from 51.96 to 52.11 uV. A capacitor on det, meant to keep MS open until xout settles, made the residue on gmir larger.
+Three variants were dropped. A detector built as a copy of the cascode, with its gate on a copy of vc, carried 9 to 14 nA into xout and raised the sink's noise term at ff_hot from 51.96 to 52.11 uV. A capacitor on det, meant to keep MS open until xout settles, made the residue on gmir larger. MS between the filter output and gmir left the sink's share of the next row at up to -201 uV (ff_hot, mode 1) and lowered psrr at ff_hot from 39.66 to 39.45 dB, because its gate follows vdda onto gmir. At the filter input the same figures are -139 uV and 39.57 dB.
 
 ## 4 Results
 
@@ -22,7 +22,7 @@ The table below gives the next row error (next_uv) with hold at 0 in uV input re
 
 | Corner | Mode 1 before | Mode 2 before | Mode 1 after | Mode 2 after |
 |---|---|---|---|---|
-| ss_cold | -2550 (-552) | -2568 (-3) | -661 (-552) | -67 (-3) |
-| ff_hot | -8434 (-1232) | -9001 (33) | -1434 (-1233) | -79 (34) |
+| ss_cold | -2550 (-552) | -2568 (-3) | -682 (-552) | -82 (-3) |
+| ff_hot | -8434 (-1232) | -9001 (33) | -1371 (-1233) | -34 (34) |
 
-After the fix gmir is 0.34 to 0.40 mV high at the next reset sample and 0.22 to 0.28 mV high at its signal sample. The sink's share of the next row is then -109 and -64 uV at ss_cold and -201 and -113 uV at ff_hot. The rest of mode 1 is present with the gate held as well and comes from the OTA railing in the hot row, which the sink does not address. The other rows rerun on the changed schematic are listed in sink-gate-slow-start.md.
+After the fix gmir is 0.21 to 0.48 mV high at the next reset sample and 0.10 to 0.37 mV high at its signal sample. The sink's share of the next row is then -130 and -79 uV at ss_cold and -139 and -68 uV at ff_hot. The rest of mode 1 is present with the gate held as well and comes from the OTA railing in the hot row, which the sink does not address. The other rows rerun on the changed schematic are listed in sink-gate-slow-start.md.

@@ -24,17 +24,18 @@ The table below gives the rows rerun on the changed sink at one corner each, wit
 
 | Row | Corner | Before | After | Limit |
 |---|---|---|---|---|
-| power_up_row2 | ss_cold | 205.4 % | 0.896 % | 1.5 % |
+| power_up_row2 | ss_cold | 205.4 % | 0.898 % | 1.5 % |
 | power_up_row2 | ff_hot | 34.0 % | 1.333 % | 1.5 % |
-| power_up_row2_3v0 | ff_hot, vdd 3.0 | 57.8 % | 1.016 % | 1.5 % |
+| power_up_row2_3v0 | ff_hot, vdd 3.0 | 57.8 % | 1.017 % | 1.5 % |
 | sink_floor | ff_cold | 0.3249 V | 0.3264 V | 0.5 V |
 | sink_floor | ss_cold | 0.3394 V | 0.3398 V | 0.5 V |
 | sink_floor | ss_hot | | 0.4282 V | 0.5 V |
-| sink_filter | ff_cold | 40.76 kHz | 40.63 kHz | 100 kHz |
+| psrr (stretch) | ff_hot | 39.66 dB | 39.57 dB | 40 dB |
+| sink_filter | ff_cold | 40.76 kHz | 40.64 kHz | 100 kHz |
 | sink_filter | ss_cold | 13.64 kHz | 13.60 kHz | 100 kHz |
 | noise, sink term | ff_hot | 51.96 uV | 51.93 uV | |
 | noise | ff_hot | 185.0 uV | 185.0 uV | 220 uV |
 | current | tt | 45.327 uA | 45.327 uA | 60 uA |
 | gain | ff_hot | | 0.315 % | 1.5 % |
 
-The other noise terms at ff_hot did not move (reset_ota 121.7, reset_switch 77.83, ota_phi2 67.11, input_switch 73.38, flicker 24.69 and buffer 12.9 uV). In a copy of the power-up deck at ff_hot, gmir of the ramped column was within 0.06 mV of the twin's through the second row. What remains of the 1.333% is a fd step of the ramped pixel 1.2 mV larger than the twin's between the two samples, which the sink does not cause and which was not traced further. The startup, psrr and supply_order benches were not rerun.
+The other noise terms at ff_hot did not move (reset_ota 121.7, reset_switch 77.83, ota_phi2 67.11, input_switch 73.38, flicker 24.69 and buffer 12.9 uV). In a copy of the power-up deck at ff_hot, gmir of the ramped column was within 0.06 mV of the twin's through the second row. That copy ran before the hold detector and MS took their final form. What remains of the 1.333% is a fd step of the ramped pixel 1.2 mV larger than the twin's between the two samples, which the sink does not cause and which was not traced further. The startup bench (1.342 us against 10 us) and supply_order_parked (0 gates) held at ss_cold with MS at the filter output and were not rerun after the move. supply_order_first_row gave no value in that run, because its figure (0.351 mV) is not declared as printed in mV.
