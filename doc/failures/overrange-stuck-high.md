@@ -98,33 +98,35 @@ C fails. The mirror's 24 uA is a quarter of what A2 draws at the top, and the W 
 
 D fails at DC, as given in section 3.2.
 
-### 3.5 A4 in the other benches
+### 3.5 A4 and B3 in the other benches
 
-A4 was also run in scratch copies of the decks of the benches below, with the devices inside the sink's subcircuit, against the same decks without them.
+A4 and B3 were also run in scratch copies of the decks of the benches below, A4 inside the sink's subcircuit and B3 inside the extracted switch leaf, against the same decks without them.
 
-| Bench, corner | Figure | Without | With A4 |
-|---|---|---|---|
-| gain, ff_hot            | gain error (%)               | 0.3440 | 0.3440 |
-| ramp, ff_hot            | INL (% of 1.0 V)             | 0.0190 | 0.0194 |
-| settling, ss_hot        | settling error (%)           | 0.0174 | 0.0174 |
-| offset, tt              | sigma of 30 samples (mV)     | 0.368  | 0.516  |
-| current, tt, 1.2 uA     | supply (uA)                  | 53.57  | 53.69  |
-| sink_dc, ff_hot         | floor (V)                    | 0.4114 | 0.4114 |
-| sink_dc, ff_hot         | gate filter (kHz)            | 27.70  | 27.70  |
-| noise, tt               | input referred (uV rms)      | 162.1  | 162.1  |
-| supply_order, ss_cold   | first row error (mV)         | 0.274  | 0.266  |
+| Bench, corner | Figure | Without | With A4 | With B3 |
+|---|---|---|---|---|
+| gain, ff_hot            | gain error (%)               | 0.3440 | 0.3440 | 0.3442 |
+| ramp, ff_hot            | INL (% of 1.0 V)             | 0.0190 | 0.0194 | 0.0197 |
+| ramp, ff_hot            | column reset (V)             | 2.5642 | 2.5643 | 2.5749 |
+| settling, ss_hot        | settling error (%)           | 0.0174 | 0.0174 | 0.0190 |
+| offset, tt              | sigma of 30 samples (mV)     | 0.368  | 0.516  | 0.404  |
+| current, tt, 1.2 uA     | supply (uA)                  | 53.57  | 53.69  | 54.23  |
+| sink_dc, ff_hot         | floor (V)                    | 0.4114 | 0.4114 |        |
+| sink_dc, ff_hot         | gate filter (kHz)            | 27.70  | 27.70  |        |
+| noise, tt               | input referred (uV rms)      | 162.1  | 162.1  | 162.1  |
+| supply_order, ss_cold   | first row error (mV)         | 0.274  | 0.266  | 0.206  |
+| overrange, ss_hot       | mode 3, hold 1 (uV)          | 3470   | 380    | 116    |
 
-The offset sigma moves because four more devices reorder the mismatch draws. The same decks with MDP's gate on vdda give 0.516 mV as well, and against them A4 moves each sample by 7 to 20 uV (mean 8 uV).
+The offset sigma moves because more devices reorder the mismatch draws. The same decks with MDP's gate on vdda give 0.516 mV as well, and against them A4 moves each sample by 7 to 20 uV (mean 8 uV). Against the B3 decks with the cascode's gate on vssa, B3 moves each sample by -5 to +35 uV (mean 4 uV). B3 raises the ramp's reset level by 11 mV because the pixel resets while the pulse still pulls on the column, and its current is the charge of the 0.2 pF coupling capacitor in every row.
 
 ## 4 Fix
 
-No change in the OTA can fix the error, and a fix in the switch leaf (attempt B) disturbs every row. Attempt A4 acts only in the defect and is to be merged into the sink, whose leaf holds col, isink and vdda. It has not been added to xschem/sink.sch. The devices are listed below with the reason for each size.
+No change in the OTA can fix the error. Attempt A4 acts only in the defect and is to be merged into the sink, whose leaf holds col, isink and vdda. It has not been added to xschem/sink.sch. B3 gives the smaller error at every corner and needs no bias, but it pulls on the column in every row, and its 0.2 pF capacitor and L 20 return devices do not fit the row plan of mag/sc_switches.tcl, so it was not drawn. The devices of A4 are listed below with the reason for each size.
 
 | Device | Type | W / L (um) | Drain | Gate | Source | Body | Reason |
 |---|---|---|---|---|---|---|---|
 | MDB | nfet_g5v0d10v5 | 0.42 / 18 | det  | isink | vssa | vssa | 0.1 uA from the reference, a tenth of MR |
-| MD1 | pfet_g5v0d10v5 | 2 / 1     | dmid | dmid  | vdda | vdda | first drop under vdda, in weak inversion |
+| MD1 | pfet_g5v0d10v5 | 2 / 1     | dmid | dmid  | vdda | vdda | first drop under vdda, its width sets where MDP turns on |
 | MD2 | pfet_g5v0d10v5 | 2 / 1     | det  | det   | dmid | dmid | second drop, well on its source so it matches MD1 |
-| MDP | pfet_g5v0d10v5 | 80 / 1, nf 2 | vssa | det | col | vdda | pull-down, col on the inner diffusion; L 1 because L 0.5 leaks at the normal levels |
+| MDP | pfet_g5v0d10v5 | 80 / 1, nf 2 | vssa | det | col | vdda | pull-down with col on the inner diffusion, L 1 because L 0.5 leaks at the normal levels |
 
 The row overrange_next_row at hold = 0 still fails in modes 1 and 2 until the sink's mirror gate holds, and A4 does not change that part. The overrange bench prints the column's height above the reference run as the pixel reset of row 2 ends (col_release_mv), so the merged sink can be judged by it.
