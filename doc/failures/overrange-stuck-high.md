@@ -90,6 +90,8 @@ A works because the stuck level is vdda - 0.3 V and no normal level comes within
 | 0.8   | 25 nA        | 79 nA        | 257 nA       | 3.2 uA       | 761 nA        |
 | 0.3   | 229 uA       | 281 uA       | 484 uA       | 819 uA       | 733 uA        |
 
+With mismatch (30 seeds of the DC point), the highest of these currents was 0.25 nA at ff_hot (0.985 V under vdda) and 0.60 nA at ss_hot (0.996 V under vdda, the level after a large signal).
+
 In the stuck row the pull-down holds the column 23 mV (ff_hot) and 68 mV (ss_cold) under the bench's defect, so it carries 23 and 68 uA through the 1 kOhm. The bias adds 0.12 uA to the supply.
 
 B works at every corner because it does not depend on level. It fires in every row, though, and pulls the column 0.2 V (ff_hot) and 0.15 V (ss_cold) under its reset level in a dark row with B2, and down to 0.72 V with B1, while the pixel is still in reset. Its gate is still falling through the last 0.5 us before phi1e falls, so the current at the reset sample (20 to 60 pA in B2 and B3) and the width of the pulse depend on the triode resistance of the L 20 devices. Without the phi1e_b hold the gate is driven to -0.62 V (ff_hot) as phi1e falls, which forward biases the return device's drain at the reset sample. With it the gate dips to -0.31 V for under 5 ns. Mode 1 at ff_hot reads -250 uV with B2 and -306 uV with B3, against -268 uV without either, so small changes to the pulse move it by tens of microvolts in both directions. B also needs a 0.2 pF MIM and 60 um of L 20 gate in a switch leaf of 46.7 x 24.8 um whose device rows lie 7 to 8 um apart.
