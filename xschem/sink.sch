@@ -217,3 +217,28 @@ C {lab_pin.sym} 2120 970 0 0 {name=l146 lab=isink}
 C {lab_pin.sym} 2080 1000 0 0 {name=l147 lab=st}
 C {lab_pin.sym} 2120 1030 0 0 {name=l148 lab=gmir}
 C {lab_pin.sym} 2120 1000 0 0 {name=l149 lab=vssa}
+T {pull-down while col stands near vdda} -400 1100 0 0 0.3 0.3 {}
+T {0.1 uA from the reference, a tenth of MR} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MDB W=0.42 L=18 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l150 lab=hdet}
+C {lab_pin.sym} -20 1200 0 0 {name=l151 lab=isink}
+C {lab_pin.sym} 20 1230 0 0 {name=l152 lab=vssa}
+C {lab_pin.sym} 20 1200 0 0 {name=l153 lab=vssa}
+T {first drop under vdda, weak inversion} 360 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1200 0 0 {name=MD1 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 0 {name=l154 lab=vdda}
+C {lab_pin.sym} 280 1200 0 0 {name=l155 lab=hmid}
+C {lab_pin.sym} 320 1230 0 0 {name=l156 lab=hmid}
+C {lab_pin.sym} 320 1200 0 0 {name=l157 lab=vdda}
+T {second drop, well on its source to match MD1} 660 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1200 0 0 {name=MD2 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l158 lab=hmid}
+C {lab_pin.sym} 580 1200 0 0 {name=l159 lab=hdet}
+C {lab_pin.sym} 620 1230 0 0 {name=l160 lab=hdet}
+C {lab_pin.sym} 620 1200 0 0 {name=l161 lab=hmid}
+T {pull-down, col on the inner diffusion; L=1 as L=0.5 leaks at normal levels} 960 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1200 0 0 {name=MDP W=80 L=1 nf=2 mult=1 ad=23.2 as=11.6 pd=161.16 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 0 {name=l162 lab=col}
+C {lab_pin.sym} 880 1200 0 0 {name=l163 lab=hdet}
+C {lab_pin.sym} 920 1230 0 0 {name=l164 lab=vssa}
+C {lab_pin.sym} 920 1200 0 0 {name=l165 lab=vdda}

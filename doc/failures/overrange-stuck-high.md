@@ -122,13 +122,23 @@ The offset sigma moves because more devices reorder the mismatch draws. The same
 
 ## 4 Fix
 
-No change in the OTA can fix the error. Attempt A4 acts only in the defect and is to be merged into the sink, whose leaf holds col, isink and vdda. It has not been added to xschem/sink.sch. B3 gives the smaller error at every corner and needs no bias, but it pulls on the column in every row, and its 0.2 pF capacitor and L 20 return devices do not fit the row plan of mag/sc_switches.tcl, so it was not drawn. The devices of A4 are listed below with the reason for each size.
+Attempt A4 acts only in the defect, so it was added to the sink (xschem/sink.sch), whose leaf holds col, isink and vdda. The devices are listed below with the reason for each size.
 
 | Device | Type | W / L (um) | Drain | Gate | Source | Body | Reason |
 |---|---|---|---|---|---|---|---|
-| MDB | nfet_g5v0d10v5 | 0.42 / 18 | det  | isink | vssa | vssa | 0.1 uA from the reference, a tenth of MR |
-| MD1 | pfet_g5v0d10v5 | 2 / 1     | dmid | dmid  | vdda | vdda | first drop under vdda, its width sets where MDP turns on |
-| MD2 | pfet_g5v0d10v5 | 2 / 1     | det  | det   | dmid | dmid | second drop, well on its source so it matches MD1 |
-| MDP | pfet_g5v0d10v5 | 80 / 1, nf 2 | vssa | det | col | vdda | pull-down with col on the inner diffusion, L 1 because L 0.5 leaks at the normal levels |
+| MDB | nfet_g5v0d10v5 | 0.42 / 18 | hdet | isink | vssa | vssa | 0.1 uA from the reference, a tenth of MR |
+| MD1 | pfet_g5v0d10v5 | 2 / 1 | hmid | hmid | vdda | vdda | first drop under vdda, in weak inversion |
+| MD2 | pfet_g5v0d10v5 | 2 / 1 | hdet | hdet | hmid | hmid | second drop, well on its source so it matches MD1 |
+| MDP | pfet_g5v0d10v5 | 80 / 1, nf 2 | vssa | hdet | col | vdda | the pull-down, col on the inner diffusion; L 1 because L 0.5 leaks at the normal levels |
 
-The row overrange_next_row at hold = 0 still fails in modes 1 and 2 until the sink's mirror gate holds, and A4 does not change that part. The overrange bench prints the column's height above the reference run as the pixel reset of row 2 ends (col_release_mv), so the merged sink can be judged by it.
+## 5 Results
+
+With A4 in the sink and the sink's mirror gate hold of sink-gate-defect-drift.md, `signoff sim signoff/epicol.toml overrange --corner CORNER` on commit 5d1c7e2's tree gave the figures below (OTA, switches and array extracted, sink, buffer and clock driver from their schematics), in uV input referred at gain 8 with the gate free (hold = 0).
+
+| Corner | Mode 1 | Mode 2 | Mode 3 | Mode 3, gate held | col_release_mv, mode 3 |
+|---|---|---|---|---|---|
+| ss_cold | -303 | -47 | 29 | 21 | 13.3 |
+| ff_hot | -334 | -27 | 223 | 204 | 34.0 |
+| ss_hot (no row) | -407 | -129 | 425 | 388 | 50.6 |
+
+The same tree read 45.43 uA at tt (`current --corner tt`, 45.33 uA before A4) and 53.69 uA at tt with 1.2 uA, and power_up_row2 read 0.802 % (ss_cold) and 1.219 % (ff_hot).
