@@ -287,7 +287,10 @@ benches belong to the comparator's step and are named here as planned.
        low-pass conducts only near vdda = 2 V, and the second full row
        reads its gain -4.8 % (ss_cold) and -2.1 % (ff_hot) off.
      - first rows wrong after power-up
-     - ROBUST_R24_FIX
+     - A switch MU in the sink ties the mirror gate to its reference
+       while vdda rises and lets go about 2 us after the ramp ends; a
+       206 fF capacitor from vdda senses the ramp, so nothing draws current
+       with vdda steady (doc/failures/sink-gate-slow-start.md)
      - rows power_up_row2 at ss_cold and ff_hot and power_up_row2_3v0 at
        ff_hot with vdda 3.0 V (power_up bench)
    * - R25

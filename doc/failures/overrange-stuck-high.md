@@ -133,7 +133,7 @@ Attempt A4 acts only in the defect, so it was added to the sink (xschem/sink.sch
 
 ## 5 Results
 
-With A4 in the sink and the sink's mirror gate hold of sink-gate-defect-drift.md, `signoff sim signoff/epicol.toml overrange --corner CORNER` on commit 5d1c7e2's tree gave the figures below (OTA, switches and array extracted, sink, buffer and clock driver from their schematics), in uV input referred at gain 8 with the gate free (hold = 0).
+With A4 in the sink and the sink's mirror gate hold of sink-gate-defect-drift.md, `signoff sim signoff/epicol.toml overrange --corner CORNER` with the sink of commit f2dda9a gave the figures below (OTA, switches and array extracted, sink, buffer and clock driver from their schematics), in uV input referred at gain 8 with the gate free (hold = 0).
 
 | Corner | Mode 1 | Mode 2 | Mode 3 | Mode 3, gate held | col_release_mv, mode 3 |
 |---|---|---|---|---|---|
