@@ -49,3 +49,13 @@ The PMOS was replaced by a stack of a diode-connected PMOS (well on vdda) and a 
 The remaining next-row error after a hot row is the OTA's cascode bias (vcn and vcp 0.7 mV off at the reset sample at ff_hot), disturbed as the column returns from 0 V to its reset level at the row start.
 
 The dips of sum are not fixed. Sum stays below -0.2 V for 124 ns (ff_hot) and 228 ns (ss_cold) in the hot row, and for 16.5 ns at ff_hot in the dead row. A clamp that meets the limit needs a strong follower that is enabled only in phi1 and for the first tens of nanoseconds of phi2, with its gate charge kept off sum, or a column that cannot fall more than about 0.8 V below the held level of cin at gain 8. Both change blocks outside the switches. Widening S_rst to W 5 raised the dead-row minimum at ff_hot only to -0.229 V.
+
+## 4 Why the lowest sum stays open
+
+The row overrange_sum_min is still missed after the recorded attempts of section 2 and the stack of section 3: the PMOS feedback clamp, NMOS followers from vdda to sum at four strengths, the dead-zone clamp and the wider S_rst. It stands in signoff/pending with its best figure, -0.573 V (ss_cold) and -0.645 V (ff_hot), both from the hot row. The dead row reads -0.199 V (ss_cold) and -0.306 V (ff_hot). The analysis below is why no further clamp on sum was tried in this step.
+
+A clamp on sum must stay off in normal rows, where a full-scale gain-1 step takes sum to -0.095 V at ff_hot for a few nanoseconds, and it must carry 0.3 to 1 mA at -0.2 V. Any MOS clamp moves by about one decade per 100 mV at ff_hot, so one that carries 0.5 mA at -0.2 V carries about 50 uA at -0.1 V. In that normal gain-1 row it would put roughly 0.1 pC onto C2 (1 pF at gain 1), which is about 0.1 V at out. Enabling the clamp only at gain 8 and only near the phi2 edge leaves its current in normal gain-8 rows depending on how far sum dips, which is set by the signal, so it adds to the INL. The enable would also need a pulse of tens of nanoseconds after phi2 rises, which the clock driver does not make.
+
+Slowing the input instead, with a weak path through S_in first and the full switch some time later, trades against settling. The OTA can source a few microamperes, so the weak path must stay above about 250 kOhm to hold sum, and the full switch must then wait about 200 ns. At ss_hot with both bias currents at 0.8 uA, where the settling error is 0.058 % against 0.1 % with a time constant near 145 ns, 200 ns more would raise the error about fourfold.
+
+Meeting the row therefore needs a change of the row's phases or of the column's architecture, for example a phase that ends the fast part of S_in's closing, or keeping S_in closed through the hold so that the column's own fall is followed by the OTA. That is outside this step.
