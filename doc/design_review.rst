@@ -279,7 +279,14 @@ benches belong to the comparator's step and are named here as planned.
        below vref; while col sits under the sink's floor the sink's
        filtered gate drifts and costs -0.5 to -2.5 mV at the next row.
      - junction forward biased, next row wrong
-     - ROBUST_R23_FIX
+     - A PMOS and NMOS diode stack from ota_out to sum returns the OTA to
+       its range within a hot row and keeps cin above -0.04 V. A switch
+       in the sink isolates the mirror gate's filter while the sink is out
+       of saturation, and a PMOS in the sink pulls col down while it
+       stands near vdda. The lowest sum in a hot row (-0.573 V at ss_cold,
+       -0.645 V at ff_hot) is still missed and pending
+       (doc/failures/overrange-sum-clamp.md, sink-gate-defect-drift.md and
+       overrange-stuck-high.md).
      - rows overrange_sum_min and overrange_next_row at ss_cold and ff_hot
        (overrange bench)
    * - R24
@@ -288,9 +295,9 @@ benches belong to the comparator's step and are named here as planned.
        reads its gain -4.8 % (ss_cold) and -2.1 % (ff_hot) off.
      - first rows wrong after power-up
      - A switch MU in the sink ties the mirror gate to its reference
-       while vdda rises and lets go about 2 us after the ramp ends; a
+       while vdda rises and lets go about 2 us after the ramp ends. A
        206 fF capacitor from vdda senses the ramp, so nothing draws current
-       with vdda steady (doc/failures/sink-gate-slow-start.md)
+       with vdda steady (doc/failures/sink-gate-slow-start.md).
      - rows power_up_row2 at ss_cold and ff_hot and power_up_row2_3v0 at
        ff_hot with vdda 3.0 V (power_up bench)
    * - R25
@@ -298,7 +305,7 @@ benches belong to the comparator's step and are named here as planned.
        frequency falls to 23.5 MHz and settling to 0.121 %.
      - breaks settling at a 20 % bias error
      - The OTA's tail raised from 10 to 12 units and each sink side from
-       10 to 12, so the pair keeps at 0.8 uA the gm it had at 1 uA, and
-       the drawn OTA redrawn to match (doc/failures/ota-bias-margin.md)
+       10 to 12, so the pair keeps at 0.8 uA the gm it had at 1 uA. The
+       drawn OTA follows (doc/failures/ota-bias-margin.md).
      - function, gain and settling rows at ss_hot and ff_cold with
        bench_current 0.8 and 1.2 uA, and the tt current at 1.2 uA

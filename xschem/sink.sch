@@ -154,8 +154,8 @@ C {lab_pin.sym} 1480 500 0 0 {name=l92 lab=gmir}
 C {lab_pin.sym} 1520 530 0 0 {name=l93 lab=vssa}
 C {lab_pin.sym} 1520 500 0 0 {name=l94 lab=vssa}
 T {gate hold while the column is below the floor} -400 700 0 0 0.3 0.3 {}
-T {hold switch at the filter input, small for little injection} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=MS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {hold switch at the filter input, small for little injection; L=1 because at L=0.5 its noise with no drain bias is not finite at ff_cold} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=MS W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l100 lab=fs}
 C {lab_pin.sym} -20 800 0 0 {name=l101 lab=det}
 C {lab_pin.sym} 20 830 0 0 {name=l102 lab=isink}
