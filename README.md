@@ -26,12 +26,16 @@ The column is built from six xschem leaves, joined in spice/column.spice.
 
 | Leaf | Contents |
 |---|---|
-| sink | cascoded 1:6 NMOS mirror from isink, wide-swing cascode bias, mirror gate low-pass |
+| sink | cascoded 1:6 NMOS mirror from isink, wide-swing cascode bias, mirror gate low-pass, a switch that holds the gate while the column is under the sink's floor, a start-up tie of the gate while vdda rises, a pull-down while the column stands near vdda |
 | ota | PMOS-input folded cascode, self-biased cascode bias with start-up device |
 | sc_caps | C1 = 8 Cu, C2 bank 1 + 1 + 2 + 4 Cu (Cu 125 fF), dummy ring, Cload |
-| sc_switches | S_in transmission gate, S_rst with its dummy, select and short switch for each C2 section |
+| sc_switches | S_in transmission gate, S_rst with its dummy, select and short switch for each C2 section, a diode stack from ota_out to sum that keeps the OTA in its range after a saturated pixel |
 | clock_driver | level shifters from vddl to vdda, early phase phi1e, phi1e never with phi2, gain decode, a rest with phases off and C2 sections parked while vddl is absent |
 | buffer | PMOS source follower in its own n-well with its bulk on its source, PMOS current source |
+
+The bias currents isink and ibias are 1 uA each and may lie anywhere from
+0.8 to 1.2 uA, as from a plain on-chip reference. The column is specified
+over that range (section 3.2).
 
 ## 2 Gain pins
 
