@@ -10,4 +10,4 @@ MS, the hold switch between isink and the filter chain, carries no DC current, s
 
 ## 3 Fix
 
-MS is now W 0.42 L 1. With it `signoff sim signoff/epicol.toml noise --corner C` gave finite values at all five corners (schematic sink, extracted OTA, switches and array): 161.7 uV rms at tt, 142.2 at ss_cold, 170.9 at ss_hot, 158.0 at ff_cold and 184.5 at ff_hot, against 220 uV. W 0.5 L 0.5 and W 0.42 L 0.6 were tried at ff_cold and still gave a value that is not finite. With L 1 the power-up bench read 0.882 % at ss_cold and 1.303 % at ff_hot, against 1.5 % (the switch leaf of these two runs was that of commit f9cb852).
+MS is now W 0.42 L 1. With it `signoff sim signoff/epicol.toml noise --corner C` gave finite values at all five corners (schematic sink, extracted OTA, switches and array): 161.7 uV rms at tt, 142.2 at ss_cold, 170.9 at ss_hot, 158.0 at ff_cold and 184.5 at ff_hot, against 220 uV. W 0.5 L 0.5 and W 0.42 L 0.6 were tried at ff_cold and still gave a value that is not finite. With L 1 the power-up bench read 0.882 % at ss_cold and 1.303 % at ff_hot, against 1.5 %. The switch leaf of all these runs was that of commit f9cb852.
