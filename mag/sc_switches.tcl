@@ -28,6 +28,7 @@ set row1 {
     MPsb   p 2    ota_out c2b     selb_b  auto
     MNsb   n 1    ota_out c2b     selb    auto
     MPfb   p 0.42 ota_out fb      fb      auto
+    MNfr   n 0.42 ota_out fb      phi1e   auto
 }
 set row2 {
     MNrstd n 0.42 sum     sum     phi1e_b MNrst

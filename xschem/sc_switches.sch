@@ -61,6 +61,12 @@ C {lab_pin.sym} 780 -280 0 0 {name=lMNfb_1 lab=fb}
 C {lab_pin.sym} 820 -250 0 0 {name=lMNfb_2 lab=sum}
 C {lab_pin.sym} 820 -280 0 0 {name=lMNfb_3 lab=vssa}
 T {second threshold in the stack, under 10 pA up to ota_out 1.65 V at ff_hot, L=2 for sub-pA at 1.45 V} 860 -270 0 0 0.15 0.15 {}
+T {resets the stack's middle node to ota_out in phi1, so no charge from the last row reaches sum} 1160 -270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -280 0 0 {name=MNfr W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 -310 0 0 {name=lMNfr_0 lab=ota_out}
+C {lab_pin.sym} 1080 -280 0 0 {name=lMNfr_1 lab=phi1e}
+C {lab_pin.sym} 1120 -250 0 0 {name=lMNfr_2 lab=fb}
+C {lab_pin.sym} 1120 -280 0 0 {name=lMNfr_3 lab=vssa}
 T {C2b section} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=MNsb W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=lMNsb_0 lab=c2b}
