@@ -29,6 +29,7 @@ set row1 {
     MNsb   n 1    ota_out c2b     selb    auto
     MPfb   p 0.42 ota_out fb      fb      auto
     MNfr   n 0.42 ota_out fb      phi1e   auto
+    MCfb   p 8    vdda    vdda    fb      auto
 }
 set row2 {
     MNrstd n 0.42 sum     sum     phi1e_b MNrst
@@ -38,7 +39,7 @@ set row2 {
     MNfb   n 0.42 fb      sum     fb      MPfb
 }
 # Gate length where it is not 0.5 um
-array set length {MPfb 2 MNfb 2}
+array set length {MPfb 2 MNfb 2 MCfb 2}
 
 set row3 {
     MPin   p 6    col     cin     sin_b   4.8
@@ -69,8 +70,9 @@ array set track_y {
     col      4.4     sin_b    5.1     sin      5.8
     vdda.1   6.5     vssa.1   7.2
     sum      7.9
-    selb_b.2 11.7    selcd_b.2 12.4   phi1e_b  13.1    fb       13.1
+    selb_b.2 11.7    fb.2     11.7    selcd_b.2 12.4   phi1e_b  13.1
     c2d      13.8    c2c      14.5    vssa.3   15.2    c2b      15.9
+    fb       17.8
     vdda.2   20.0    vssa.2   20.7
     selb     21.4    selb_b   22.1    selcd    22.8    selcd_b  23.5
     phi1e    24.2
@@ -82,6 +84,7 @@ set east_nets {cin sum c2d c2c c2b ota_out}
 # Track used by each row for the nets that appear in more than one band
 array set row_track {
     2,selb_b selb_b.2   2,selcd_b selcd_b.2
+    1,vdda   vdda.2     2,fb      fb.2
 }
 
 # Rows 1 and 3 tie their rings up to the rails above, row 2 down across sum
@@ -271,11 +274,17 @@ foreach net $east_nets {
     pin $net m2 [expr {$east - 0.3}] [expr {$y - $track_w / 2}] $east [expr {$y + $track_w / 2}]
 }
 
-# The clamp stack's middle node stays inside the cell, east of phi1e_b on
-# the same height.
-lassign [dict get $track_span fb] lo hi
-set y $track_y(fb)
-rect m2 [expr {$lo - 0.3}] [expr {$y - $track_w / 2}] [expr {$hi + 0.3}] [expr {$y + $track_w / 2}]
+# The clamp stack's middle node stays inside the cell. Row 1 joins its fb
+# pins on a track inside the row, row 2 joins MNfb's gate and drain east of
+# selb_b's second band, and a single metal1 riser under MPfb links the two.
+# At gain 8 c2c and c2d are parked on sum, so every crossing of them puts
+# some of the swing of fb onto the summing node, and one riser is the least.
+foreach track {fb fb.2} {
+    lassign [dict get $track_span $track] lo hi
+    set y $track_y($track)
+    rect m2 [expr {$lo - 0.3}] [expr {$y - $track_w / 2}] [expr {$hi + 0.3}] [expr {$y + $track_w / 2}]
+}
+strip $centre(MNfb) $track_y(fb.2) $track_y(fb)
 
 # Second band of selb_b and selcd_b, strapped to the first at the west edge
 foreach net {selb_b selcd_b} {
