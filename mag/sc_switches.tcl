@@ -21,22 +21,22 @@ box 0 0 0 0
 # number, or the name of a device in the row above whose centre to share)
 set row1 {
     MNrst  n 0.84 ota_out sum     phi1e   4.8
+    MPfb   p 0.42 ota_out fb      fb      auto
+    MNfr   n 0.42 ota_out fb      phi1e   auto
+    MCfb   p 4    vdda    vdda    fb      auto
     MPsd   p 4    ota_out c2d     selcd_b auto
     MNsd   n 2    ota_out c2d     selcd   auto
     MPsc   p 2    ota_out c2c     selcd_b auto
     MNsc   n 1    ota_out c2c     selcd   auto
     MPsb   p 2    ota_out c2b     selb_b  auto
     MNsb   n 1    ota_out c2b     selb    auto
-    MPfb   p 0.42 ota_out fb      fb      auto
-    MNfr   n 0.42 ota_out fb      phi1e   auto
-    MCfb   p 8    vdda    vdda    fb      auto
 }
 set row2 {
     MNrstd n 0.42 sum     sum     phi1e_b MNrst
+    MNfb   n 0.42 fb      sum     fb      MPfb
     MNzd   n 0.42 c2d     sum     selcd_b MPsd
     MNzc   n 0.42 c2c     sum     selcd_b MPsc
     MNzb   n 0.42 c2b     sum     selb_b  MPsb
-    MNfb   n 0.42 fb      sum     fb      MPfb
 }
 # Gate length where it is not 0.5 um
 array set length {MPfb 2 MNfb 2 MCfb 2}
@@ -56,6 +56,7 @@ set row_y(2)  8.75
 set row_y(3)  1.3
 set gap_same  0.4
 set gap_well  1.2
+set gap_nwell 2.0
 
 # Metal2 tracks from south to north. ota_out runs alone at the top with the
 # row-1 gate lines and the supplies between it and the devices. The section
@@ -70,7 +71,7 @@ array set track_y {
     col      4.4     sin_b    5.1     sin      5.8
     vdda.1   6.5     vssa.1   7.2
     sum      7.9
-    selb_b.2 11.7    fb.2     11.7    selcd_b.2 12.4   phi1e_b  13.1
+    selb_b.2 11.7    selcd_b.2 12.4   phi1e_b  13.1
     c2d      13.8    c2c      14.5    vssa.3   15.2    c2b      15.9
     fb       17.8
     vdda.2   20.0    vssa.2   20.7
@@ -84,7 +85,7 @@ set east_nets {cin sum c2d c2c c2b ota_out}
 # Track used by each row for the nets that appear in more than one band
 array set row_track {
     2,selb_b selb_b.2   2,selcd_b selcd_b.2
-    1,vdda   vdda.2     2,fb      fb.2
+    1,vdda   vdda.2
 }
 
 # Rows 1 and 3 tie their rings up to the rails above, row 2 down across sum
@@ -189,7 +190,14 @@ foreach row {1 2 3} {
 
         # Origin from the row sequence or from the centre of a device above
         if {$place eq "auto"} {
-            set gap [expr {$last eq $type ? $gap_same : $gap_well}]
+            if {$last ne $type} {
+                set gap $gap_well
+            } elseif {$type eq "n"} {
+                set gap $gap_same
+            } else {
+                # two separate high-voltage wells (nwell.8)
+                set gap $gap_nwell
+            }
             set x0 [expr {$x_next + $gap + $corner_dx($type)}]
         } elseif {[string is double $place]} {
             set x0 $place
@@ -274,17 +282,14 @@ foreach net $east_nets {
     pin $net m2 [expr {$east - 0.3}] [expr {$y - $track_w / 2}] $east [expr {$y + $track_w / 2}]
 }
 
-# The clamp stack's middle node stays inside the cell. Row 1 joins its fb
-# pins on a track inside the row, row 2 joins MNfb's gate and drain east of
-# selb_b's second band, and a single metal1 riser under MPfb links the two.
-# At gain 8 c2c and c2d are parked on sum, so every crossing of them puts
-# some of the swing of fb onto the summing node, and one riser is the least.
-foreach track {fb fb.2} {
-    lassign [dict get $track_span $track] lo hi
-    set y $track_y($track)
-    rect m2 [expr {$lo - 0.3}] [expr {$y - $track_w / 2}] [expr {$hi + 0.3}] [expr {$y + $track_w / 2}]
-}
-strip $centre(MNfb) $track_y(fb.2) $track_y(fb)
+# The clamp stack's middle node stays inside the cell, on a track inside
+# row 1. The stack sits west of the section switches, so MNfb's gate and
+# drain lines rise past quiet gate lines and vssa only. At gain 8 c2c and
+# c2d are parked on sum, and a crossing of them would put some of the swing
+# of fb onto the summing node.
+lassign [dict get $track_span fb] lo hi
+set y $track_y(fb)
+rect m2 [expr {$lo - 0.3}] [expr {$y - $track_w / 2}] [expr {$hi + 0.3}] [expr {$y + $track_w / 2}]
 
 # Second band of selb_b and selcd_b, strapped to the first at the west edge
 foreach net {selb_b selcd_b} {

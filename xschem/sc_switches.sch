@@ -61,12 +61,12 @@ C {lab_pin.sym} 780 -280 0 0 {name=lMNfb_1 lab=fb}
 C {lab_pin.sym} 820 -250 0 0 {name=lMNfb_2 lab=sum}
 C {lab_pin.sym} 820 -280 0 0 {name=lMNfb_3 lab=vssa}
 T {second threshold in the stack, under 10 pA up to ota_out 1.65 V at ff_hot, L=2 for sub-pA at 1.45 V} 860 -270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -400 0 0 {name=MCfb W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -400 0 0 {name=MCfb W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 0 {name=lMCfb_0 lab=vdda}
 C {lab_pin.sym} 1080 -400 0 0 {name=lMCfb_1 lab=fb}
 C {lab_pin.sym} 1120 -370 0 0 {name=lMCfb_2 lab=vdda}
 C {lab_pin.sym} 1120 -400 0 0 {name=lMCfb_3 lab=vdda}
-T {holds fb against the step of ota_out, channel inverted to vdda, about 36 fF} 1160 -390 0 0 0.15 0.15 {}
+T {holds fb against the step of ota_out, channel inverted to vdda, about 18 fF} 1160 -390 0 0 0.15 0.15 {}
 T {resets the stack's middle node to ota_out in phi1, so no charge from the last row reaches sum} 1160 -270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -280 0 0 {name=MNfr W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 -310 0 0 {name=lMNfr_0 lab=ota_out}
