@@ -1,6 +1,6 @@
 # Switches: clamp of the summing node in overrange rows
 
-All figures in this note come from bench/overrange.spice and from single-run decks made from it, with the OTA, the switches and the array extracted and the sink, buffer and clock driver as schematics, at ss_cold and ff_hot. The trial clamps of section 2 were added as devices beside the extracted core and were not drawn.
+All figures in sections 1 to 4 come from bench/overrange.spice and from single-run decks made from it, with the OTA, the switches and the array extracted and the sink, buffer and clock driver as schematics, at ss_cold and ff_hot. The trial clamps of section 2 were added as devices beside the extracted core and were not drawn.
 
 ## 1 Observation
 
@@ -59,3 +59,52 @@ A clamp on sum must stay off in normal rows, where a full-scale gain-1 step take
 Slowing the input instead, with a weak path through S_in first and the full switch some time later, trades against settling. The OTA can source a few microamperes, so the weak path must stay above about 250 kOhm to hold sum, and the full switch must then wait about 200 ns. At ss_hot with both bias currents at 0.8 uA, where the settling error is 0.058 % against 0.1 % with a time constant near 145 ns, 200 ns more would raise the error about fourfold.
 
 Meeting the row therefore needs a change of the row's phases or of the column's architecture, for example a phase that ends the fast part of S_in's closing, or keeping S_in closed through the hold so that the column's own fall is followed by the OTA. That is outside this step.
+
+## 5 Middle node of the stack
+
+### 5.1 Case
+
+The stack of section 3 left its middle node fb floating. On the tree of commit 61ede56 the settling bench read 0.133 % at ff_cold, against 0.067 % without the stack and a limit of 0.1 %. With the reset switch of section 5.3 drawn as well, the ramp bench still read an INL of 0.132 % at ff_hot against 0.1 %.
+
+### 5.2 Cause
+
+fb kept charge from earlier rows and was kicked by the step of ota_out through the gate capacitance of MPfb and the wiring. MNfb then leaked into sum for the rest of the row, which gave the slow tail. In the drawn leaf a second path adds to this. At gain 8 c2c and c2d are parked on sum, and the fb track ran beside c2d and its lines crossed every C2 section track, so part of the swing of fb reached the summing node directly. That swing depends on the signal, so it showed as INL.
+
+### 5.3 Fix
+
+MNfr (W 0.42 L 0.5, gate phi1e) resets fb to ota_out in phi1, so every row starts from the same charge. MCfb, a PMOS capacitor of W 4 L 2 with its gate on fb and source, drain and well on vdda, holds fb against the step of ota_out with about 18 fF. In mag/sc_switches.tcl the stack, its reset and MCfb sit west of the section switches, next to S_rst. fb is joined on a metal2 track inside row 1, and the gate and drain lines of MNfb rise past selb_b, selcd_b and vssa only, so fb no longer runs beside or across c2b, c2c or c2d. Two high-voltage wells side by side in row 1 are now kept 2 um apart (nwell.8).
+
+With the leaf simulated from its schematic, the reset alone gave an INL of 0.034 % at ff_hot, and MCfb W 4 on top of it gave 0.021 % and a settling error of 0.0667 % at ff_cold. A W 8 capacitor gave the same. The INL with no stack at all is 0.0038 %.
+
+### 5.4 Drawn tries
+
+Every figure in the table below comes from signoff/epicol.toml with the OTA, the switches and the array extracted and the sink, buffer and clock driver as schematics, settling at ff_cold and the ramp at ff_hot. The coupling column is the extracted wiring capacitance from fb to sum, c2c and c2d together.
+
+| Try | Layout | Coupling (fF) | Settling, ff_cold (%) | INL, ff_hot (%) | Area (um2) |
+|---|---|---|---|---|---|
+| 0 | reset alone, stack east of the section switches, fb beside c2d (commit f9cb852) | 0.76 | 0.109 | 0.132 | 1253.5 |
+| 1 | MCfb W 4 L 2 at the east end of row 1, fb track as in try 0 | 1.17 | 0.0766 | 0.109 | 1447.3 |
+| 2 | as try 1, fb track two tracks below c2d | 0.80 | 0.0742 | 0.0870 | 1447.3 |
+| 3 | as try 2, MCfb W 8 | 0.80 | 0.0700 | 0.0712 | 1546.4 |
+| 4 | MCfb W 8, fb joined inside row 1 with one riser across the C2 section tracks | 0.20 | 0.0688 | 0.0510 | 1546.4 |
+| 5 | as try 4, row-1 track 0.5 um higher, away from c2b | 0.20 | 0.0687 | 0.0484 | 1546.4 |
+| 6 | as try 5, MCfb W 16 | 0.20 | 0.0675 | 0.0436 | 1744.6 |
+| 7 | stack west of the section switches, MCfb W 8 | 0.11 | 0.0671 | 0.0255 | 1566.2 |
+| 8 | as try 7, MCfb W 4 (kept) | 0.11 | 0.0681 | 0.0271 | 1467.1 |
+
+The capacitance alone brought the INL down slowly, by 10 to 20 % for each doubling. The coupling to the parked sections set most of the remaining error, and the move of the stack removed it. The W 4 capacitor was kept because the W 8 one improved the INL by only 0.002 % for 99 um2. A MIM capacitor was not tried.
+
+### 5.5 Kept design
+
+The kept design (try 8) reads as follows in the same configuration.
+
+| Bench | Corner | Figure | Value | Target |
+|---|---|---|---|---|
+| settling | ff_cold | error (%) | 0.0681 | under 0.08 |
+| ramp | ff_hot | INL (%) | 0.0271 | under 0.04 |
+| gain | ff_hot | error (%) | 0.354 | at most 1.5 |
+| overrange | ss_cold | next row after a hot, dead and stuck-high row (uV) | -80.9, -67.9, 22.4 | at most 500 |
+| overrange | ff_hot | next row after a hot, dead and stuck-high row (uV) | -28.6, -10.6, -90.8 | at most 500 |
+| offset | tt | sigma of 30 samples (mV) | 0.431 | at most 1 |
+
+The gain error with the reset alone was 0.540 % at ff_hot, and 0.311 % without the stack. The lowest sum is unchanged (-0.571 V at ss_cold, -0.644 V at ff_hot) and stays pending as in section 4. signoff/epicol_sc_switches.toml ends SIGNOFF PASS, and its pedestal row reads a sigma of 0.140 mV at ff_hot (0.216 mV with the reset alone). At ff_hot a few of the 30 samples sit about 0.45 mV below the rest, in both versions, and the cause of that spread was not traced.
