@@ -280,11 +280,12 @@ benches belong to the comparator's step and are named here as planned.
        filtered gate drifts and costs -0.5 to -2.5 mV at the next row.
      - junction forward biased, next row wrong
      - A PMOS and NMOS diode stack from ota_out to sum returns the OTA to
-       its range within a hot row and keeps cin above -0.04 V. A switch
+       its range within a hot row and keeps cin above -0.04 V. Its middle
+       node is reset in phi1 and held by a PMOS capacitor. A switch
        in the sink isolates the mirror gate's filter while the sink is out
        of saturation, and a PMOS in the sink pulls col down while it
-       stands near vdda. The lowest sum in a hot row (-0.573 V at ss_cold,
-       -0.645 V at ff_hot) is still missed and pending
+       stands near vdda. The lowest sum in a hot row (-0.571 V at ss_cold,
+       -0.644 V at ff_hot) is still missed and pending
        (doc/failures/overrange-sum-clamp.md, sink-gate-defect-drift.md and
        overrange-stuck-high.md).
      - rows overrange_sum_min and overrange_next_row at ss_cold and ff_hot

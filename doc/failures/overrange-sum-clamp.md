@@ -52,7 +52,7 @@ The dips of sum are not fixed. Sum stays below -0.2 V for 124 ns (ff_hot) and 22
 
 ## 4 Why the lowest sum stays open
 
-The row overrange_sum_min is still missed after the recorded attempts of section 2 and the stack of section 3: the PMOS feedback clamp, NMOS followers from vdda to sum at four strengths, the dead-zone clamp and the wider S_rst. It stands in signoff/pending with its best figure, -0.573 V (ss_cold) and -0.645 V (ff_hot), both from the hot row. The dead row reads -0.199 V (ss_cold) and -0.306 V (ff_hot). The analysis below is why no further clamp on sum was tried in this step.
+The row overrange_sum_min is still missed after the recorded attempts of section 2 and the stack of section 3: the PMOS feedback clamp, NMOS followers from vdda to sum at four strengths, the dead-zone clamp and the wider S_rst. It stands in signoff/pending with its best figure, -0.571 V (ss_cold) and -0.644 V (ff_hot) in run D of the README (the kept design of section 5), both from the hot row. The dead row read -0.193 V (ss_cold) and -0.297 V (ff_hot) in the same run. The analysis below is why no further clamp on sum was tried in this step.
 
 A clamp on sum must stay off in normal rows, where a full-scale gain-1 step takes sum to -0.095 V at ff_hot for a few nanoseconds, and it must carry 0.3 to 1 mA at -0.2 V. Any MOS clamp moves by about one decade per 100 mV at ff_hot, so one that carries 0.5 mA at -0.2 V carries about 50 uA at -0.1 V. In that normal gain-1 row it would put roughly 0.1 pC onto C2 (1 pF at gain 1), which is about 0.1 V at out. Enabling the clamp only at gain 8 and only near the phi2 edge leaves its current in normal gain-8 rows depending on how far sum dips, which is set by the signal, so it adds to the INL. The enable would also need a pulse of tens of nanoseconds after phi2 rises, which the clock driver does not make.
 
