@@ -72,7 +72,9 @@ the schematic" because some of its leaves are. The worst column gives the
 worst value over the corners that the row names, and the corner where it
 falls. doc/datasheet.md was written by scripts/datasheet.py from the records
 of the same run, and lists every row. Run D took 6 min 56 s, of which
-`signoff run signoff/epicol.toml` took 315 s.
+`signoff run signoff/epicol.toml` took 315 s. On a clean clone of commit
+2ab50d4, which differs from dd9d37b only in documents, .ci/run passed again
+in 6 min 58 s with the same figures in every row.
 
 epicol_ota, epicol_sc_switches and epicol_sc_caps ended SIGNOFF PASS.
 epicol ended SIGNOFF OPEN, because one row of the project, overrange_sum_min
