@@ -211,7 +211,7 @@ table lists the seven findings.
 
 The plan's sections for the remaining leaves and the single-slope
 comparator were read against the landed figures, and the landed column was
-run against cases outside its benches. The table lists the nine findings.
+run against cases outside its benches. The table lists the ten findings.
 R17 to R21 concern the comparator, which is not built yet; their covering
 benches belong to the comparator's step and are named here as planned.
 
@@ -310,3 +310,9 @@ benches belong to the comparator's step and are named here as planned.
        drawn OTA follows (doc/failures/ota-bias-margin.md).
      - function, gain and settling rows at ss_hot and ff_cold with
        bench_current 0.8 and 1.2 uA, and the tt current at 1.2 uA
+   * - R26
+     - col was given to 2.6 V, where at 3.0 V the sink's pull-down draws
+       current; power-up for any ramp.
+     - misleads users
+     - col to vdda - 1.0 V; power-up ramps of 20 us or longer
+     - power_up bench; pull-down currents in overrange-stuck-high.md

@@ -37,12 +37,14 @@ The column has the ports below.
 |---|---|---|---|
 | vdda, vssa | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddl | supply | 1.62 to 1.98 V | logic side of the clock driver |
-| col | inout | 0.7 to 2.6 V | column line, pixel source follower output |
+| col | inout | 0.7 V to vdda - 1.0 V | column line, pixel source follower output |
 | vref | input | 0.45 V | OTA reset level |
 | isink, ibias | input | 1 uA each, 0.8 to 1.2 uA | bias currents into the sink and OTA mirrors |
 | phi1, phi2 | input | vddl logic | phase requests from the sequencer |
 | gain[1:0] | input | vddl logic | gain code from the sequencer |
 | out | output | 1.3 to 2.8 V | buffered output into the 1 pF ADC load |
+
+Above vdda - 1.0 V the sink's pull-down, which brings the column back from a stuck-high pixel, draws current from the column on top of the sink's bias current.
 
 The sequencer has the pins below, all at 1.8 V logic.
 
@@ -72,6 +74,8 @@ Every row is judged at the corners below. res and cap follow the process corner.
 | ff_hot | ff | 3.6 | 1.98 | 85 | low |
 
 The bias currents isink and ibias may each lie from 0.8 to 1.2 uA, so that a plain on-chip reference can feed them. The function, gain and settling rows are judged at both ends of that range at ss_hot and ff_cold, and the supply current at 1.2 uA at tt (rows function_bias, gain_bias, settling_bias and current_bias_high).
+
+The power-up rows (power_up_row2 and power_up_row2_3v0) hold for a vdda ramp from 0 V of 20 us or longer. Their bench ramps vdda in 20 us, and no row judges another ramp. After a faster ramp the first rows read wrong while the sink's mirror gate settles; ramps of 2 us and of 100 ns were found to fail.
 
 ## 4 Electrical characteristics
 
